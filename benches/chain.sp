@@ -1,0 +1,69 @@
+* RIDSPA chain: whole macro with its sequencer through one self-test
+* ============================================================================
+* chain.sp   self-test at the rated drive, sequencer in d_cosim
+* ============================================================================
+
+.include spice/ridspa_analog.spice
+
+.param f0=24.125e9
+.param vsource={sqrt(8*50*1e-3)}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vpa    vddpa  0  {vddpa}
+vdd    vdd    0  {vdd}
+vlogic vlogic 0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Rated drive from 50 ohm and the 50 ohm load
+* ----------------------------------------------------------------------------
+vrf    rfsrc  0  sin(0 {vsource} {f0})
+rsrc   rfsrc  rfin  50
+rload  rfout  0  50
+
+* ----------------------------------------------------------------------------
+* Tester inputs through kit cells
+* ----------------------------------------------------------------------------
+vclk   clk_in  0  pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+* Reset is asserted after time zero, because d_cosim sets every input to 0
+* before the Verilog processes wait, so a reset held from time zero is missed.
+vrst   rst_in  0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
+vtest  test_in 0  pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0)
+xbclk  clk      clk_in   vlogic 0  sg13g2_buf_4
+xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
+xbtest test     test_in  vlogic 0  sg13g2_buf_4
+xben   en       0        vlogic 0  sg13g2_buf_4
+
+* ----------------------------------------------------------------------------
+* Sequencer in Icarus, with kit cells driving the analog nets
+* ----------------------------------------------------------------------------
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ridspa_selftest.vvp"] delay=10p
+* One threshold: a band between in_low and in_high reads X, and 0-X-1 makes
+* two rising edges for the Verilog flip-flops.
+.model seq_adc   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model seq_dac   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p
+
+aseq_in  [en test clk rst_n flag] [en_d test_d clk_d rst_n_d flag_d] seq_adc
+aseq     [en_d test_d clk_d rst_n_d flag_d] [pa_on_d det_on_d strobe_d done_d pass_d] seq_cosim
+aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a done_a pass_a] seq_dac
+xbpa   pa_on    pa_on_a  vdd    0  sg13g2_buf_4
+xbdet  det_on   det_on_a vdd    0  sg13g2_buf_4
+xbstb  strobe   strobe_a vdd    0  sg13g2_buf_4
+xbdone done     done_a   vdd    0  sg13g2_buf_4
+xbpass pass     pass_a   vdd    0  sg13g2_buf_4
+
+xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
+
+* An 80 ns record of the whole macro: the 2 ps step keeps it within the CI
+* budget, and reads the output about 0.4 dB low against the psat bench.
+.options method=trap reltol=1e-3
+.save v(rfout) v(done) v(pass) v(pa_on) v(vdd)
+
+.control
+tran 1p 80n 0 2p
+wrdata chain.dat v(rfout) v(done) v(pass) v(pa_on) v(vdd)
+shell sh $ROOT/benches/cpu_time.sh
+.endc
+
+.end

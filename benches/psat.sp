@@ -1,0 +1,44 @@
+* RIDSPA psat: saturated output power and PAE at the rated drive
+* ============================================================================
+* psat.sp   saturated power, PAE and DC power
+* ============================================================================
+
+.include spice/ridspa_analog.spice
+
+.param f0=24.125e9
+.param pin_dbm=0
+.param vsource={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vpa    vddpa  0  {vddpa}
+vdd    vdd    0  {vdd}
+vlogic vlogic 0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Drive from 50 ohm and the 50 ohm load
+* ----------------------------------------------------------------------------
+vrf    rfsrc  0  sin(0 {vsource} {f0})
+rsrc   rfsrc  rfin  50
+rload  rfout  0  50
+
+* ----------------------------------------------------------------------------
+* Control through kit cells, PA on from the start
+* ----------------------------------------------------------------------------
+xbon   pa_on    vlogic   vlogic 0  sg13g2_buf_4
+xbdet  det_on   0        vlogic 0  sg13g2_buf_4
+xbstb  strobe   0        vlogic 0  sg13g2_buf_4
+
+xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
+
+.options method=trap reltol=1e-4
+.save v(rfout) v(rfsrc) v(vddpa) v(vdd) i(vpa) i(vdd)
+
+.control
+tran 0.25p 4n 0 1p
+wrdata psat.dat v(rfout) v(rfsrc) v(vddpa) i(vpa) v(vdd) i(vdd)
+shell sh $ROOT/benches/cpu_time.sh
+.endc
+
+.end

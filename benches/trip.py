@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trip.py   test-flag trip point by bisection on the drive
+# =============================================================================
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ridspa import MeasurementError                                  # noqa: E402
+from ridspa.search import find_trip                                  # noqa: E402
+from ridspa.shared import Session                                    # noqa: E402
+from ridspa.waveform import read_wrdata, settled_power               # noqa: E402
+
+CARRIER = 24.125e9
+WINDOW_PERIODS = 12
+STROBE_AT = 2.0e-9
+STOP_AT = 3.5e-9
+LOW_DRIVE_DBM = -25.0
+HIGH_DRIVE_DBM = 0.0
+
+DECK = """* RIDSPA trip: PA driving RFOUT, detector and comparator
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/spice/ridspa_analog.spice
+
+.param f0=24.125e9
+.param pin_dbm=0
+.param vsource={{sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}}
+
+vpa    vddpa  0  {{vddpa}}
+vdd    vdd    0  {{vdd}}
+vlogic vlogic 0  {{vdd}}
+
+vrf    rfsrc  0  sin(0 {{vsource}} {{f0}})
+rsrc   rfsrc  rfin  50
+rload  rfout  0  50
+
+xbon   pa_on    vlogic   vlogic 0  sg13g2_buf_4
+xbdet  det_on   vlogic   vlogic 0  sg13g2_buf_4
+vstb   stb_in 0  pwl(0 0 {strobe} 0 {strobe_end} {{vdd}})
+xbstb  strobe   stb_in   vlogic 0  sg13g2_buf_4
+
+xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
+
+.options method=trap reltol=1e-4
+.save v(rfout) v(flag)
+.end
+"""
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trip: error: environment: {error}", file=sys.stderr)
+        return 2
+
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    deck = folder / "trip.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=ROOT,
+                                strobe=STROBE_AT, strobe_end=STROBE_AT + 50e-12))
+
+    session = Session(folder / "trip_ngspice.log")
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    try:
+        for setting in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue"):
+            session.command(setting)
+        for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+            session.command(f"osdi {osdi / model}.osdi")
+        session.command(f"source {deck}")
+
+        def evaluate(drive_dbm):
+            session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
+            session.command("reset")
+            session.command(f"tran 0.5p {STOP_AT} 0 1p")
+            session.command(f"wrdata {folder / 'trip_step.dat'} v(rfout) v(flag)")
+            time, vectors = read_wrdata(folder / "trip_step.dat", ["rfout", "flag"])
+            before = time <= STROBE_AT
+            output_dbm, _, _ = settled_power(time[before], vectors["rfout"][before], CARRIER,
+                                             WINDOW_PERIODS)
+            flag_level = vectors["flag"][-1]
+            if 0.2 * supply < flag_level < 0.8 * supply:
+                raise MeasurementError(f"FLAG at {flag_level:.3f} V is not a logic level")
+            flag = int(flag_level > 0.5 * supply)
+            print(f"step: drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, flag {flag}")
+            return flag, output_dbm
+
+        trip, steps = find_trip(evaluate, LOW_DRIVE_DBM, HIGH_DRIVE_DBM)
+    except MeasurementError as error:
+        print(f"trip: error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+
+    print(f"trip_dbm = {trip:.3f}")
+    print(f"trip_steps = {len(steps)}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

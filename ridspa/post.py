@@ -1,0 +1,209 @@
+# =============================================================================
+# post.py   figures of the RIDSPA benches from their data files
+# =============================================================================
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import MeasurementError
+from .waveform import (available_dbm, crossing, envelope, harmonic, mean_over,
+                       power_dbm, read_wrdata, settled_power, settling_time, worst)
+from .stability import mu_min
+
+CARRIER = 24.125e9
+WINDOW_PERIODS = 24
+LOGIC_THRESHOLD = 0.5
+SPLIT_WINDOW = 5e-9
+
+
+def emit(name, value, digits=4):
+    if value is None or not math.isfinite(value):
+        raise MeasurementError(f"{name} has no finite value")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def data(name, vectors):
+    return read_wrdata(os.path.join(folder(), name), vectors)
+
+
+# -----------------------------------------------------------------------------
+# psat
+# -----------------------------------------------------------------------------
+
+def psat():
+    time, v = data("psat.dat", ["rfout", "rfsrc", "vddpa", "ipa", "vdd", "idd"])
+    pout_dbm, start, change = settled_power(time, v["rfout"], CARRIER, WINDOW_PERIODS)
+    stop = start + WINDOW_PERIODS / CARRIER
+    pin_dbm = available_dbm(abs(harmonic(time, v["rfsrc"], CARRIER, start, WINDOW_PERIODS)))
+
+    pa_power = mean_over(time, -v["vddpa"] * v["ipa"], start, stop)
+    core_power = mean_over(time, -v["vdd"] * v["idd"], start, stop)
+    pdc = pa_power + core_power
+    if pa_power <= 0 or pdc <= 0:
+        raise MeasurementError(f"supply power is not positive: VDDPA {pa_power} W, VDD {core_power} W")
+
+    pout = 1e-3 * 10 ** (pout_dbm / 10)
+    pin = 1e-3 * 10 ** (pin_dbm / 10)
+    emit("pout_dbm", pout_dbm)
+    emit("pae_pct", 100 * (pout - pin) / pdc)
+    emit("pdc_mw", 1e3 * pdc)
+    emit("drain_eff_pct", 100 * pout / pa_power)
+    emit("pin_avail_dbm", pin_dbm)
+    emit("pdc_vddpa_mw", 1e3 * pa_power)
+    emit("pdc_vdd_mw", 1e3 * core_power)
+    emit("settle_change_db", change, 2)
+
+
+# -----------------------------------------------------------------------------
+# wakeup
+# -----------------------------------------------------------------------------
+
+def edges(time, logic, rising, limit=1000):
+    """Every crossing of half the logic swing in one direction."""
+    level = LOGIC_THRESHOLD * float(np.max(logic))
+    found = []
+    for _ in range(limit):
+        try:
+            found.append(crossing(time, logic, level, rising=rising,
+                                  after=found[-1] if found else None))
+        except MeasurementError:
+            return found
+    raise MeasurementError(f"more than {limit} edges")
+
+
+def burst_wakeup(time, rfout, edge, burst_end):
+    """Wake-up of one burst: from the enable edge to within 1 dB of its settled output."""
+    settled_start = burst_end - WINDOW_PERIODS / CARRIER
+    final = abs(harmonic(time, rfout, CARRIER, settled_start, WINDOW_PERIODS))
+    centres, amplitudes = envelope(time, rfout, CARRIER, edge, burst_end, periods=1)
+    return settling_time(centres, amplitudes, final, tolerance_db=1.0) - edge, final
+
+
+def wakeup():
+    time, v = data("wakeup.dat", ["rfout", "en"])
+    rises, falls = edges(time, v["en"], True), edges(time, v["en"], False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasurementError(f"expected burst, gap, burst; found rising {rises} and falling {falls}")
+    first, first_final = burst_wakeup(time, v["rfout"], rises[0], falls[0])
+    second, second_final = burst_wakeup(time, v["rfout"], rises[1], time[-1])
+    _, value = worst({"first": first, "measured": second})
+    emit("wakeup_ns", 1e9 * value)
+    emit("wakeup_first_ns", 1e9 * first)
+    emit("wakeup_measured_ns", 1e9 * second)
+    emit("pout_first_dbm", power_dbm(first_final))
+    emit("pout_measured_dbm", power_dbm(second_final))
+
+
+# -----------------------------------------------------------------------------
+# offstate
+# -----------------------------------------------------------------------------
+
+def offstate():
+    time, v = data("offstate.dat", ["vddpa", "ipa", "vdd", "idd", "clk"])
+    rises = edges(time, v["clk"], True)
+    if len(rises) < 2:
+        raise MeasurementError(f"the record holds {len(rises)} rising clock edges, at least 2 are needed")
+    start, stop = rises[-2], rises[-1]
+    pa_current = -mean_over(time, v["ipa"], start, stop)
+    core_current = -mean_over(time, v["idd"], start, stop)
+    emit("ioff_ua", 1e6 * (abs(pa_current) + abs(core_current)))
+    emit("ioff_vddpa_ua", 1e6 * pa_current)
+    emit("ioff_vdd_ua", 1e6 * core_current)
+    emit("ioff_window_ns", 1e9 * (stop - start))
+
+
+# -----------------------------------------------------------------------------
+# stress
+# -----------------------------------------------------------------------------
+
+STRESS_PAIRS = {
+    "m1_dg": ("mid", "g1"), "m1_ds": ("mid", "vss"), "m1_db": ("mid", "vss"),
+    "m1_gs": ("g1", "vss"), "m1_gb": ("g1", "vss"), "m1_sb": ("vss", "vss"),
+    "m2_dg": ("d", "g2"), "m2_ds": ("d", "mid"), "m2_db": ("d", "mid"),
+    "m2_gs": ("g2", "mid"), "m2_gb": ("g2", "mid"), "m2_sb": ("mid", "mid"),
+}
+
+
+def stress():
+    time, v = data("stress.dat", ["d", "mid", "g1", "g2", "en"])
+    v["vss"] = np.zeros_like(time)
+    falls = edges(time, v["en"], False)
+    if len(falls) != 2:
+        raise MeasurementError(f"expected two bursts with both edges, found falling edges {falls}")
+
+    peaks = {name: float(np.max(np.abs(v[high] - v[low]))) for name, (high, low) in STRESS_PAIRS.items()}
+    name, value = worst(peaks)
+    emit("vpeak_v", value)
+    for pair, peak in sorted(peaks.items()):
+        emit(f"peak_{pair}_v", peak)
+
+    stop = falls[-1]
+    start = stop - SPLIT_WINDOW
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasurementError("no samples in the split window")
+    upper = np.max(np.abs(v["d"][inside] - v["mid"][inside]))
+    lower = np.max(np.abs(v["mid"][inside]))
+    emit("split_ratio", upper / lower)
+    print(f"worst pair: {name}")
+
+
+# -----------------------------------------------------------------------------
+# stability
+# -----------------------------------------------------------------------------
+
+def stability():
+    names = ["s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i"]
+    frequency, v = data("stability.dat", names)
+    s = {key: v[key + "r"] + 1j * v[key + "i"] for key in ("s11", "s12", "s21", "s22")}
+    value, where = mu_min(frequency, s["s11"], s["s12"], s["s21"], s["s22"], low=1e9, high=60e9)
+    emit("mu_min", value)
+    emit("mu_min_freq_ghz", where / 1e9)
+
+
+# -----------------------------------------------------------------------------
+# chain
+# -----------------------------------------------------------------------------
+
+def chain():
+    time, v = data("chain.dat", ["rfout", "done", "pass", "pa_on", "vdd"])
+    end = time[-1]
+    supply = mean_over(time, v["vdd"], time[0], end)
+    done = mean_over(time, v["done"], end - 2e-9, end) > LOGIC_THRESHOLD * supply
+    passed = mean_over(time, v["pass"], end - 2e-9, end) > LOGIC_THRESHOLD * supply
+    emit("selftest_pass", 1.0 if (done and passed) else 0.0)
+    emit("selftest_done", 1.0 if done else 0.0)
+
+    rise = crossing(time, v["pa_on"], LOGIC_THRESHOLD * supply, rising=True)
+    fall = crossing(time, v["pa_on"], LOGIC_THRESHOLD * supply, rising=False, after=rise)
+    start = fall - WINDOW_PERIODS / CARRIER - 0.2e-9
+    if start < rise:
+        raise MeasurementError("the on phase is shorter than one window")
+    emit("pout_dbm", power_dbm(abs(harmonic(time, v["rfout"], CARRIER, start, WINDOW_PERIODS))))
+
+
+BENCHES = {"psat": psat, "wakeup": wakeup, "offstate": offstate, "stress": stress,
+           "stability": stability, "chain": chain}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"post: error: expected one of {', '.join(sorted(BENCHES))}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasurementError as error:
+        print(f"post: error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+# =============================================================================
+# test_post.py   bench figures from synthetic data files
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from ridspa import post
+
+F0 = 24.125e9
+
+
+def write_columns(path, time, columns):
+    with open(path, "w") as handle:
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{moment:.9e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+# -----------------------------------------------------------------------------
+# psat
+# -----------------------------------------------------------------------------
+
+def test_psat_figures_of_a_known_stage(run_folder, capsys):
+    time = np.linspace(0, 3e-9, 30001)
+    output = 1.0 * np.sin(2 * math.pi * F0 * time)                       # 10 dBm into 50 ohm
+    source = math.sqrt(8 * 50 * 1e-3) * np.sin(2 * math.pi * F0 * time)  # 0 dBm available
+    vddpa = np.full_like(time, 1.4)
+    ipa = np.full_like(time, -25e-3)                                     # 35 mW
+    vdd = np.full_like(time, 1.2)
+    idd = np.full_like(time, -12.5e-3)                                   # 15 mW
+    write_columns(run_folder / "psat.dat", time, [output, source, vddpa, ipa, vdd, idd])
+
+    assert post.main(["psat"]) == 0
+    values = figures(capsys)
+    assert values["pout_dbm"] == pytest.approx(10.0, abs=0.02)
+    assert values["pdc_mw"] == pytest.approx(50.0, rel=1e-3)
+    assert values["pae_pct"] == pytest.approx(100 * (10e-3 - 1e-3) / 50e-3, abs=0.1)
+    assert values["drain_eff_pct"] == pytest.approx(100 * 10e-3 / 35e-3, abs=0.1)
+
+
+def test_psat_without_settling_has_no_value(run_folder, capsys):
+    time = np.linspace(0, 3e-9, 30001)
+    output = (1 - np.exp(-time / 2e-9)) * np.sin(2 * math.pi * F0 * time)
+    flat = np.ones_like(time)
+    write_columns(run_folder / "psat.dat", time, [output, output, flat, -flat, flat, -flat])
+    assert post.main(["psat"]) == 1
+    assert "pout_dbm" not in figures(capsys)
+
+
+def test_missing_data_fails(run_folder, capsys):
+    for bench in ("psat", "wakeup", "offstate", "stress", "stability", "chain"):
+        assert post.main([bench]) == 1
+    assert post.main(["nonsense"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# stress
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_stress_picks_the_worst_pair_in_both_orders(run_folder, capsys, swap):
+    time = np.linspace(0, 45e-9, 9001)
+    wave = np.sin(2 * math.pi * 1e9 * time)
+    low, high = 1.0 + 1.0 * wave, 2.2 + 2.2 * wave
+    mid = high if swap else low
+    drain = mid + (low if swap else high)
+    g1 = np.full_like(time, 0.4)
+    g2 = mid * 0.5 + 1.0
+    enable = np.where(((time > 0.5e-9) & (time < 15.5e-9)) | ((time > 25.5e-9) & (time < 40.5e-9)), 1.2, 0.0)
+    write_columns(run_folder / "stress.dat", time, [drain, mid, g1, g2, enable])
+
+    assert post.main(["stress"]) == 0
+    values = figures(capsys)
+    expected = max(np.max(np.abs(drain - mid)), np.max(np.abs(mid - g1)), np.max(np.abs(mid)),
+                   np.max(np.abs(drain - g2)), np.max(np.abs(g2 - mid)))
+    assert values["vpeak_v"] == pytest.approx(expected, rel=1e-3)
+    assert values["split_ratio"] == pytest.approx(2.0 / 4.4 if swap else 4.4 / 2.0, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# wakeup
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("taus", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_wakeup_reports_the_slower_burst(run_folder, capsys, taus):
+    first_tau, second_tau = taus
+    time = np.linspace(0, 40.5e-9, 400001)
+    enable = np.where(((time > 0.5e-9) & (time < 15.5e-9)) | (time > 25.5e-9), 1.2, 0.0)
+    envelope = np.where(time < 0.5e-9, 0.0,
+               np.where(time < 15.5e-9, 1 - np.exp(-(time - 0.5e-9) / first_tau),
+               np.where(time < 25.5e-9, 0.0, 1 - np.exp(-(time - 25.5e-9) / second_tau))))
+    output = envelope * np.sin(2 * math.pi * F0 * time)
+    write_columns(run_folder / "wakeup.dat", time, [output, enable])
+
+    assert post.main(["wakeup"]) == 0
+    values = figures(capsys)
+    tau = max(taus)
+    final = 1 - math.exp(-15e-9 / tau)
+    slow = tau * math.log(1 / (1 - 10 ** (-1 / 20) * final))
+    assert values["wakeup_ns"] == pytest.approx(1e9 * slow, abs=0.1)
+
+
+# -----------------------------------------------------------------------------
+# chain
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("passed", [1, 0])
+def test_chain_reads_done_and_pass(run_folder, capsys, passed):
+    time = np.linspace(0, 80e-9, 160001)
+    pa_on = np.where((time > 12e-9) & (time < 42e-9), 1.2, 0.0)
+    output = np.where(pa_on > 0, 0.9, 0.0) * np.sin(2 * math.pi * F0 * time)
+    done = np.where(time > 72e-9, 1.2, 0.0)
+    result = done * passed
+    supply = np.full_like(time, 1.2)
+    write_columns(run_folder / "chain.dat", time, [output, done, result, pa_on, supply])
+
+    assert post.main(["chain"]) == 0
+    values = figures(capsys)
+    assert values["selftest_pass"] == passed
+    assert values["selftest_done"] == 1
+    assert values["pout_dbm"] == pytest.approx(power_dbm_of(0.9), abs=0.02)
+
+
+def power_dbm_of(peak):
+    return 10 * math.log10(peak ** 2 / 100 / 1e-3)
+
+
+# -----------------------------------------------------------------------------
+# offstate
+# -----------------------------------------------------------------------------
+
+def test_offstate_sums_both_supplies_over_a_clock_period(run_folder, capsys):
+    time = np.linspace(0, 13e-9, 13001)
+    clock = np.where((time % 10e-9) > 1e-9, 0.0, 0.0) + np.where(((time - 1e-9) % 10e-9) < 5e-9, 1.32, 0.0)
+    clock[time < 1e-9] = 0.0
+    pulse = np.where(np.abs(time - 6e-9) < 0.5e-9, -10e-6, 0.0)          # 10 uA for 1 ns in the period
+    write_columns(run_folder / "offstate.dat", time,
+                  [np.full_like(time, 1.5), np.full_like(time, -0.2e-6), np.full_like(time, 1.32),
+                   -0.3e-6 + pulse, clock])
+    assert post.main(["offstate"]) == 0
+    values = figures(capsys)
+    assert values["ioff_ua"] == pytest.approx(0.2 + 0.3 + 1.0, abs=0.02)
+    assert values["ioff_window_ns"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_offstate_without_two_clock_edges_fails(run_folder, capsys):
+    time = np.linspace(0, 13e-9, 1301)
+    flat = np.ones_like(time)
+    write_columns(run_folder / "offstate.dat", time, [flat, -flat * 1e-6, flat, -flat * 1e-6, 0 * flat])
+    assert post.main(["offstate"]) == 1

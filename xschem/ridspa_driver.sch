@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ridspa_driver.sch   current-limited common-source driver with footer} 0 -800 0 0 0.4 0.4 {}
+T {The drain current is set by VGD from the referenced mirror. L_D (outside) loads DRV, so the G1 swing does not grow with VDD.} 0 -750 0 0 0.25 0.25 {}
+C {ipin.sym} 0 -600 0 0 {name=p1 lab=RFIN}
+C {ipin.sym} 0 -560 0 0 {name=p2 lab=VGD}
+C {ipin.sym} 0 -520 0 0 {name=p3 lab=FOOT}
+C {iopin.sym} 0 -480 0 0 {name=p4 lab=DRV}
+C {iopin.sym} 0 -440 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 0 -400 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CIN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -130 0 0 {name=l1 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} 200 -70 0 0 {name=l2 sig_type=std_logic lab=GD}
+T {Cin 1.0 pF: five times the MD gate, so the 50 ohm drive is not divided down} 230 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RGD w=1e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 70 0 0 {name=l3 sig_type=std_logic lab=VGD}
+C {lab_pin.sym} 200 130 0 0 {name=l4 sig_type=std_logic lab=GD}
+T {RGD 700 ohm: 14 times the source impedance, 1.3 ns with Cin and the VGD diode} 230 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MD l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 680 100 0 0 {name=l6 sig_type=std_logic lab=GD}
+C {lab_pin.sym} 720 130 0 1 {name=l7 sig_type=std_logic lab=SF}
+C {lab_pin.sym} 720 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {MD 120u: 19 mA at VGD 0.9 V gives 0.35 V of G1 amplitude at tt; wider only loads the 50 ohm input} 760 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MF l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 1 {name=l9 sig_type=std_logic lab=SF}
+C {lab_pin.sym} 680 400 0 0 {name=l10 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 720 430 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 400 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {MF 300u: 2.3 ohm on, 45 mV of source drop at 19 mA; stacked under MD it leaks little when FOOT is low} 760 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWDRV model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 70 0 0 {name=l13 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 1100 130 0 0 {name=l14 sig_type=std_logic lab=VSS}
+T {10 fF: DRV bus to the coil and Cc (estimate)} 1130 80 0 0 0.2 0.2 {}

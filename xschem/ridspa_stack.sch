@@ -1,0 +1,65 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ridspa_stack.sch   two-device Class-E-like switch stack} 0 -800 0 0 0.4 0.4 {}
+T {make size STACK=2 F0=24.125e9 printed W1 350u, W2 350u, L_F 80 pH, C2 963 fF. With equal widths the chain transient at tt
+put the split at 1.40, so W1 was widened as noted beside it. The isolbox is drawn for W2 (2 um fingers at 0.51 um pitch).} 0 -750 0 0 0.25 0.25 {}
+C {ipin.sym} 0 -600 0 0 {name=p1 lab=DRV}
+C {ipin.sym} 0 -560 0 0 {name=p2 lab=VG1}
+C {ipin.sym} 0 -520 0 0 {name=p3 lab=VG2}
+C {iopin.sym} 0 -480 0 0 {name=p4 lab=D}
+C {iopin.sym} 0 -440 0 0 {name=p5 lab=MID}
+C {iopin.sym} 0 -400 0 0 {name=p6 lab=OUT}
+C {iopin.sym} 0 -360 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CC model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -130 0 0 {name=l1 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 200 -70 0 0 {name=l2 sig_type=std_logic lab=G1}
+T {Cc 4.0 pF: passes 0.8 of the DRV swing onto G1 (0.7 pF plus Miller)} 230 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RG1 w=2e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 70 0 0 {name=l3 sig_type=std_logic lab=VG1}
+C {lab_pin.sym} 200 130 0 0 {name=l4 sig_type=std_logic lab=G1}
+T {RG1 200 ohm: 1 ns with Cc and the G1 load, costs 0.1 dB of Psat at tt} 230 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWG1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 270 0 0 {name=l5 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 200 330 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {10 fF: gate bus from Cc to the M1 fingers (estimate)} 230 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M1 l=0.13u w=550u ng=275 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l7 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 720 130 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 100 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {M1 550u (make size: 350u): the wider bottom device holds MID near half the drain peak; Ron 1.8 ohm at tt} 760 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M2 l=0.13u w=350u ng=175 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l11 sig_type=std_logic lab=D}
+C {lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 720 -170 0 1 {name=l13 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 720 -200 0 1 {name=l14 sig_type=std_logic lab=MID}
+T {M2 350u as make size gave: Ron 2.9 ohm with G2 near 1.0 V in the on phase at tt; body on MID in the isolated well} 760 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1100 -200 0 0 {name=D1 model=isolbox l=92u w=6u spiceprefix=X}
+C {lab_pin.sym} 1100 -260 0 0 {name=l15 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1100 -200 0 0 {name=l16 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1100 -140 0 0 {name=l17 sig_type=std_logic lab=VSS}
+T {Isolated p-well 92u x 6u around M2: about 0.33 pF from MID to D} 1130 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=25.3e-6 l=25.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 0 {name=l18 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 400 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
+T {C2 0.96 pF as make size gave (963 fF): split 1.03 at ff_hot, 1.5 V, cap bcs in the chain transient} 430 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RG2 w=2e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -430 0 0 {name=l20 sig_type=std_logic lab=VG2}
+C {lab_pin.sym} 400 -370 0 0 {name=l21 sig_type=std_logic lab=G2}
+T {RG2 300 ohm: still 40 times the C2 reactance, 0.5 ns with C2 and the divider} 430 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWMID model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 70 0 0 {name=l22 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1100 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
+T {20 fF: strap from the M1 drains to the M2 sources (estimate)} 1130 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWD model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 270 0 0 {name=l24 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1100 330 0 0 {name=l25 sig_type=std_logic lab=VSS}
+T {20 fF: drain bus to C0 and the feed coil (estimate)} 1130 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C0 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -230 0 0 {name=l26 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1500 -170 0 0 {name=l27 sig_type=std_logic lab=OUT}
+T {C0 1.0 pF: DC block, -6.6 ohm in series with L0 into 50 ohm} 1530 -220 0 0 0.2 0.2 {}
