@@ -18,7 +18,7 @@ from ridspa.waveform import read_wrdata, settled_power               # noqa: E40
 CARRIER = 24.125e9
 WINDOW_PERIODS = 12
 STROBE_AT = 2.0e-9
-STOP_AT = 3.5e-9
+STOP_AT = 5.0e-9
 LOW_DRIVE_DBM = -25.0
 HIGH_DRIVE_DBM = 0.0
 

@@ -6,7 +6,7 @@
 .include ridspa_coil.spice
 
 .subckt ridspa_analog RFIN RFOUT VDDPA VDD VSS PA_ON DET_ON STROBE FLAG
-+ l_drv=50p l_feed=110p l_out=150p
++ l_drv=50p l_feed=90p l_out=150p
 
 * ----------------------------------------------------------------------------
 * Driver and its coil

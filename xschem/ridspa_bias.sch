@@ -31,7 +31,7 @@ T {Both drains sit near 0.6 V at the trip, which cancels the DIBL of L 0.13u.} 4
 T {MSENSE looks at G1_COPY, not VG1: RCOPY and CCOPY copy the RG1 delay into G1,} 400 120 0 0 0.2 0.2 {}
 T {so FOOT waits for the stack gate and not only for the VG1 port.} 400 150 0 0 0.2 0.2 {}
 T {RCOPY 2 kohm, CCOPY 0.51 pF: ten times RG1 and a ninth of the G1 load, so the copy lags G1} 240 -300 0 0 0.15 0.15 {}
-T {Thevenin 245 ohm: with RG2 and C2, G2 settles in about 1 ns from empty} 1300 0 0 0 0.2 0.2 {}
+T {Thevenin 98 ohm: with RG2 and C2, G2 settles in under 1 ns from empty} 1300 0 0 0 0.2 0.2 {}
 T {RV2BOT length sets VG2 / VSW} 1300 30 0 0 0.2 0.2 {}
 T {M11 40u, RREF 1.3 kohm: the large reference current slews PBIAS twice as fast} -560 -440 0 0 0.15 0.15 {}
 T {M13: holds PBIAS at VDD when idle} -360 -540 0 0 0.15 0.15 {}
@@ -46,7 +46,7 @@ T {M25: holds SENSE high while PA_ON is low} 590 -540 0 0 0.15 0.15 {}
 T {M27 to M32: taper into about 1.5 pF of footer gate} 740 -440 0 0 0.15 0.15 {}
 T {M34 24.6u and M36 4u: 224 uA, the VG1 diode density} 1540 -540 0 0 0.15 0.15 {}
 T {M39 16u: mirror input for M24, 14u} 1740 -540 0 0 0.15 0.15 {}
-T {RV2TOP 257 ohm, RV2BOT 4.9 kohm: VG2 0.95 of VSW, 0.27 mA} 1340 -440 0 0 0.15 0.15 {}
+T {RV2TOP 100 ohm, RV2BOT 4.9 kohm: VG2 0.98 of VSW, 0.27 mA, for M2 gate drive at ss_hot} 1340 -440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -400 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1380 -430 0 1 {name=p1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -1420 -400 0 0 {name=p2 sig_type=std_logic lab=PA_ON}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1120 -230 0 1 {name=p127 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 1080 -200 0 0 {name=p128 sig_type=std_logic lab=FOOT_B}
 C {lab_pin.sym} 1120 -170 0 1 {name=p129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -200 0 1 {name=p130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RV2TOP w=4e-6 l=3.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RV2TOP w=8e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=p131 sig_type=std_logic lab=VSW}
 C {lab_pin.sym} 1300 -370 0 1 {name=p132 sig_type=std_logic lab=VG2}
 C {sg13g2_pr/rppd.sym} 1300 -250 0 0 {name=RV2BOT w=2e-6 l=37.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

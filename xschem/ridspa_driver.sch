@@ -20,9 +20,13 @@ C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RGD w=1e-6 l=2.5e-6 model=rppd body=VSS
 C {lab_pin.sym} 200 70 0 0 {name=l3 sig_type=std_logic lab=VGD}
 C {lab_pin.sym} 200 130 0 0 {name=l4 sig_type=std_logic lab=GD}
 T {RGD 700 ohm: 14 times the source impedance, 1.3 ns with Cin and the VGD diode} 230 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 450 100 0 0 {name=RGM w=30e-6 l=1.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 70 0 0 {name=l15 sig_type=std_logic lab=GD}
+C {lab_pin.sym} 450 130 0 0 {name=l16 sig_type=std_logic lab=GM}
+T {RGM 16 ohm: outweighs the negative gate resistance that L_D gives through Cgd, so |S11| stays below 1} 450 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MD l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=DRV}
-C {lab_pin.sym} 680 100 0 0 {name=l6 sig_type=std_logic lab=GD}
+C {lab_pin.sym} 680 100 0 0 {name=l6 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 720 130 0 1 {name=l7 sig_type=std_logic lab=SF}
 C {lab_pin.sym} 720 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MD 120u: 19 mA at VGD 0.9 V gives 0.35 V of G1 amplitude at tt; wider only loads the 50 ohm input} 760 110 0 0 0.2 0.2 {}
