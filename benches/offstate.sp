@@ -12,9 +12,16 @@
 * ----------------------------------------------------------------------------
 * Supplies: the macro's two, and one for the bench's own logic
 * ----------------------------------------------------------------------------
-vpa    vddpa  0  {vddpa}
-vdd    vdd    0  {vdd}
-vlogic vlogic 0  {vdd}
+vpa    vddpa_source 0  {vddpa}
+vdd    vdd_source   0  {vdd}
+vlogic vlogic       0  {vdd}
+
+* Supply bypass: the sources then carry the mean current alone, because the
+* carrier current of a few mA at the driver would swamp a uA reading.
+rpa    vddpa_source vddpa  1
+cpa    vddpa        0      1n
+rdd    vdd_source   vdd    1
+cdd    vdd          0      1n
 
 * ----------------------------------------------------------------------------
 * Rated drive from 50 ohm, as the radar LO keeps running, and the load

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .waveform import (available_dbm, crossing, envelope, harmonic, mean_over,
+from .waveform import (available_dbm, carrier_free_mean, crossing, envelope, harmonic, mean_over,
                        power_dbm, read_wrdata, settled_power, settling_time, worst)
 from .stability import mu_min
 
@@ -110,8 +110,8 @@ def offstate():
     if len(rises) < 2:
         raise MeasurementError(f"the record holds {len(rises)} rising clock edges, at least 2 are needed")
     start, stop = rises[-2], rises[-1]
-    pa_current = -mean_over(time, v["ipa"], start, stop)
-    core_current = -mean_over(time, v["idd"], start, stop)
+    pa_current = -carrier_free_mean(time, v["ipa"], start, stop, 1 / CARRIER)
+    core_current = -carrier_free_mean(time, v["idd"], start, stop, 1 / CARRIER)
     emit("ioff_ua", 1e6 * (abs(pa_current) + abs(core_current)))
     emit("ioff_vddpa_ua", 1e6 * pa_current)
     emit("ioff_vdd_ua", 1e6 * core_current)

@@ -81,6 +81,23 @@ def mean_over(time, value, start, stop, points=4096):
     return float(np.mean(np.interp(grid, time, value)))
 
 
+def carrier_free_mean(time, value, start, stop, period, points_per_period=64):
+    """Mean between two times of a waveform first averaged over one carrier period.
+
+    A window that holds no whole number of carrier periods leaves part of a
+    cycle of the carrier current in a plain mean. The running one-period
+    average removes it, at the cost of one period of record ahead of `start`.
+    """
+    if start - period < time[0] or stop > time[-1] * (1 + 1e-12) or stop <= start:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s with one period ahead "
+                               f"is outside the record")
+    step = period / points_per_period
+    grid = np.arange(start - period, stop + 0.5 * step, step)
+    sampled = np.interp(grid, time, value)
+    running = np.convolve(sampled, np.ones(points_per_period) / points_per_period, mode="valid")
+    return float(np.mean(running[1:]))
+
+
 def power_dbm(peak_volts, resistance=50.0):
     """Power of a sine of this peak voltage into a resistance, in dBm."""
     power = abs(peak_volts) ** 2 / (2.0 * resistance)

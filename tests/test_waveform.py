@@ -153,3 +153,24 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+# -----------------------------------------------------------------------------
+# Mean current under a carrier
+# -----------------------------------------------------------------------------
+
+def test_carrier_free_mean_removes_a_part_cycle():
+    time = uneven_time(13e-9, count=20000)
+    value = 1e-6 + 5e-3 * np.sin(2 * math.pi * F0 * time + 0.4)
+    start, stop = 2.08e-9, 12.08e-9                       # 241.25 carrier periods
+    plain = np.mean(np.interp(np.linspace(start, stop, 200001), time, value))
+    assert abs(plain - 1e-6) > 0.3e-6
+    from ridspa.waveform import carrier_free_mean
+    assert carrier_free_mean(time, value, start, stop, 1 / F0) == pytest.approx(1e-6, abs=0.02e-6)
+
+
+def test_carrier_free_mean_needs_a_period_ahead():
+    from ridspa.waveform import carrier_free_mean
+    time = uneven_time(13e-9)
+    with pytest.raises(MeasurementError):
+        carrier_free_mean(time, np.ones_like(time), 0.01e-9, 10e-9, 1 / F0)

@@ -30,13 +30,30 @@ C {lab_pin.sym} 680 100 0 0 {name=l6 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 720 130 0 1 {name=l7 sig_type=std_logic lab=SF}
 C {lab_pin.sym} 720 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MD 120u: 19 mA at VGD 0.9 V gives 0.35 V of G1 amplitude at tt; wider only loads the 50 ohm input} 760 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MF l=0.13u w=300u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MF l=0.2u w=450u ng=150 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l9 sig_type=std_logic lab=SF}
 C {lab_pin.sym} 680 400 0 0 {name=l10 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 720 430 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MF 300u: 2.3 ohm on, 45 mV of source drop at 19 mA; stacked under MD it leaks little when FOOT is low} 760 410 0 0 0.2 0.2 {}
+T {MF 450u x 0.2u: 2.3 ohm on, 45 mV of source drop at 19 mA; the longer gate leaks less at ff_hot} 760 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWDRV model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l13 sig_type=std_logic lab=DRV}
 C {lab_pin.sym} 1100 130 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {10 fF: DRV bus to the coil and Cc (estimate)} 1130 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MIP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 220 430 0 1 {name=l19 sig_type=std_logic lab=FOOT_B}
+C {lab_pin.sym} 220 400 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l21 sig_type=std_logic lab=FOOT_B}
+C {lab_pin.sym} 180 600 0 0 {name=l22 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 220 630 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {Clamp inverter: FOOT_B high while the footer is open} 250 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 400 0 0 {name=MSH l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 370 0 1 {name=l25 sig_type=std_logic lab=GM}
+C {lab_pin.sym} 430 400 0 0 {name=l26 sig_type=std_logic lab=FOOT_B}
+C {lab_pin.sym} 470 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {MSH 60u: 17 ohm gate clamp while off, so the LO drive no longer rectifies through MD into the footer} 480 480 0 0 0.2 0.2 {}
