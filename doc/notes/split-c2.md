@@ -46,3 +46,15 @@ This agrees with section 3 of "RF stack: split off with the sizes from make size
 ## 5. Fix
 
 C2 is left at 0.96 pF, which holds the 9 dBm limit at ss_hot, and the split stays outside its budget at ff_hot. A C2 of 1.2 pF would raise Psat at ss_hot to 9.49 dBm for a split of 1.253 at -40 C. It moves the split the wrong way and was not run on the stability bench, so it is not drawn. A split near 1 at full Psat needs a larger MID swing rather than a smaller drain swing on M2, through the device widths or the feed coil, and that needs another sizing pass.
+
+
+## 6. The sizing's own point
+
+make size STACK=2 F0=24.125e9 now prints W1 600 um, W2 600 um, L_F 60 pH, C2 4.45 pF and L0 140 pH, and a chain with ideal bias sources gave a split of 0.95 to 1.00 and 10.1 dBm at ss_hot for that point (see "Sizing model against the chain"). Drawn into the macro with the real bias block, the driver gate resistor and the clamp, it gave the figures below (psat and stability benches), so it was not kept.
+
+| Figure | Drawn (550/350 um, 90 pH, 0.96 pF) | Sizing point (600/600 um, 60 pH, 4.45 pF) |
+|---|---|---|
+| Psat at ss_hot | 9.19 dBm | 8.71 dBm |
+| Psat at tt | 11.54 dBm | 11.20 dBm |
+| PAE at tt | 20.2 % | 17.1 % |
+| mu_min at tt | 0.42 | -0.10 |
