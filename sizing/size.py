@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 FITTED = Path(__file__).resolve().parent / "fitted.json"
 
@@ -389,8 +391,8 @@ def split_c2(devices, f0, w1, w2, l_feed, l0):
             continue
         reached[n] = True
         j = above[0]
-        frac = (1.0 - split[n, j - 1]) / (split[n, j] - split[n, j - 1])
-        chosen[n] = np.exp(log_c2[n, j - 1] + frac * (log_c2[n, j] - log_c2[n, j - 1]))
+        curve = PchipInterpolator(log_c2[n], split[n] - 1.0)
+        chosen[n] = np.exp(brentq(curve, log_c2[n, j - 1], log_c2[n, j]))
     return chosen, reached
 
 
