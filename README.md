@@ -55,7 +55,7 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 
 ## 5. CPU time
 
-A whole CI run took 1,562 s of wall time on 8 cores. The benches used about 190 CPU-minutes, measured by each run's own CPU print:
+A whole CI run took 1,562 s and, in a second run of the same figures, 1,836 s of wall time on 8 cores. The benches used about 190 CPU-minutes, measured by each run's own CPU print:
 
 | Bench | Runs | CPU per run |
 |---|---|---|
