@@ -78,6 +78,8 @@ def main():
         session.command(f"source {deck}")
 
         def evaluate(drive_dbm):
+            # A step whose wrdata never ran must not read the step before it
+            (folder / "trip_step.dat").unlink(missing_ok=True)
             session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
             session.command("reset")
             session.command(f"tran 0.5p {STOP_AT} 0 1p")

@@ -46,7 +46,7 @@ T {Isolated p-well 92u x 6u around M2: about 0.33 pF from MID to D} 1130 -220 0 
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=25.3e-6 l=25.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l18 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 400 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {C2 0.96 pF as make size gave (963 fF): keeps Psat at ss_hot above 9 dBm. The split at ff_hot, -40 C is 1.24, and 0.35 pF would meet it at 2.6 dB less Psat} 430 -220 0 0 0.2 0.2 {}
+T {C2 0.96 pF (963 fF, the first make size point; it now prints 4.44 pF, see the split note): keeps Psat at ss_hot above 9 dBm. The split at ff_hot, -40 C is 1.24, and 0.35 pF would meet it at 2.6 dB less Psat} 430 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RG2 w=2e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l20 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 400 -370 0 0 {name=l21 sig_type=std_logic lab=G2}
