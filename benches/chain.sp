@@ -9,10 +9,14 @@
 .param vsource={sqrt(8*50*1e-3)}
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies through the package feed, nothing between it and the pins
 * ----------------------------------------------------------------------------
-vpa    vddpa  0  {vddpa}
-vdd    vdd    0  {vdd}
+vpa    vddpa_source 0             {vddpa}
+lpa    vddpa_source vddpa_feed    200p
+rpa    vddpa_feed   vddpa         0.3
+vdd    vdd_source   0             {vdd}
+ldd    vdd_source   vdd_feed      200p
+rdd    vdd_feed     vdd           0.3
 vlogic vlogic 0  {vdd}
 
 * ----------------------------------------------------------------------------

@@ -10,18 +10,18 @@
 .param vsource={sqrt(8*50*1e-3)}
 
 * ----------------------------------------------------------------------------
-* Supplies: the macro's two, and one for the bench's own logic
+* Supplies: the macro's two through the package feed, and the bench's logic
 * ----------------------------------------------------------------------------
 vpa    vddpa_source 0  {vddpa}
 vdd    vdd_source   0  {vdd}
 vlogic vlogic       0  {vdd}
 
-* Supply bypass: the sources then carry the mean current alone, because the
-* carrier current of a few mA at the driver would swamp a uA reading.
-rpa    vddpa_source vddpa  1
-cpa    vddpa        0      1n
-rdd    vdd_source   vdd    1
-cdd    vdd          0      1n
+* Package feed only, with no bypass at the pins: the figure is the mean
+* current over whole clock periods, so the carrier residue averages out.
+lpa    vddpa_source vddpa_feed    200p
+rpa    vddpa_feed   vddpa         0.3
+ldd    vdd_source   vdd_feed      200p
+rdd    vdd_feed     vdd           0.3
 
 * ----------------------------------------------------------------------------
 * Rated drive from 50 ohm, as the radar LO keeps running, and the load

@@ -32,8 +32,12 @@ DECK = """* RIDSPA trip: PA driving RFOUT, detector and comparator
 .param pin_dbm=0
 .param vsource={{sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}}
 
-vpa    vddpa  0  {{vddpa}}
-vdd    vdd    0  {{vdd}}
+vpa    vddpa_source 0             {{vddpa}}
+lpa    vddpa_source vddpa_feed    200p
+rpa    vddpa_feed   vddpa         0.3
+vdd    vdd_source   0             {{vdd}}
+ldd    vdd_source   vdd_feed      200p
+rdd    vdd_feed     vdd           0.3
 vlogic vlogic 0  {{vdd}}
 
 vrf    rfsrc  0  sin(0 {{vsource}} {{f0}})
