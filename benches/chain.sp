@@ -27,14 +27,18 @@ rsrc   rfsrc  rfin  50
 rload  rfout  0  50
 
 * ----------------------------------------------------------------------------
-* Tester inputs through kit cells
+* Tester inputs through kit cells: a self-test at 100 MHz, then a second one
+* whose clock stops for 40 ns after the PA wakes, for a settled reading
 * ----------------------------------------------------------------------------
 vclk   clk_in  0  pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+vhold  run_in  0  pwl(0 {vdd} 93n {vdd} 93.05n 0 129n 0 129.05n {vdd})
 * Reset is asserted after time zero, because d_cosim sets every input to 0
 * before the Verilog processes wait, so a reset held from time zero is missed.
 vrst   rst_in  0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
-vtest  test_in 0  pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0)
-xbclk  clk      clk_in   vlogic 0  sg13g2_buf_4
+vtest  test_in 0  pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+xbclk  clk_run  clk_in   vlogic 0  sg13g2_buf_4
+xgclk  clk      clk_run run vlogic 0  sg13g2_and2_1
+xbrun  run      run_in   vlogic 0  sg13g2_buf_4
 xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
 xbtest test     test_in  vlogic 0  sg13g2_buf_4
 xben   en       0        vlogic 0  sg13g2_buf_4
@@ -53,20 +57,28 @@ aseq     [en_d test_d clk_d rst_n_d flag_d] [pa_on_d det_on_d strobe_d done_d pa
 aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a done_a pass_a] seq_dac
 xbpa   pa_on    pa_on_a  vdd    0  sg13g2_buf_4
 xbdet  det_on   det_on_a vdd    0  sg13g2_buf_4
-xbstb  strobe   strobe_a vdd    0  sg13g2_buf_4
 xbdone done     done_a   vdd    0  sg13g2_buf_4
 xbpass pass     pass_a   vdd    0  sg13g2_buf_4
 
+* STROBE leaves the sequencer from a kit flip-flop, here one retimed to the
+* delayed clock so that it keeps the RTL's cycle
+xdclk  clk_late clk      vdd    0  sg13g2_dlygate4sd3_1
+xfstb  strobe   clk_late strobe_a rst_n vdd 0  sg13g2_dfrbpq_1
+
+* FLAG loaded by the sequencer's input cells
+xlmux  flag_mux  flag_on flag flag_select  vdd 0  sg13g2_mux2_1
+xlnor  flag_nor  flag flag_on              vdd 0  sg13g2_nor2b_1
+rfon   flag_on      0    1k
+rfsel  flag_select  vdd  1k
+
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
-* An 80 ns record of the whole macro: the 2 ps step keeps it within the CI
-* budget, and reads the output about 0.4 dB low against the psat bench.
 .options method=trap reltol=1e-3
-.save v(rfout) v(done) v(pass) v(pa_on) v(vdd)
+.save v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet) v(xdut.vref)
 
 .control
-tran 1p 80n 0 2p
-wrdata chain.dat v(rfout) v(done) v(pass) v(pa_on) v(vdd)
+tran 1p 145n 0 2p
+wrdata chain.dat v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet)-v(xdut.vref)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 

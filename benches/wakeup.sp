@@ -1,9 +1,10 @@
 * RIDSPA wakeup: enable edge to output within 1 dB
 * ============================================================================
-* wakeup.sp   first burst from discharged caps, gap, measured burst
+* wakeup.sp   from EN through the sequencer, two bursts
 * ============================================================================
 
 .include spice/ridspa_analog.spice
+.include build/rtl/ridspa_selftest.spice
 
 .param f0=24.125e9
 .param vsource={sqrt(8*50*1e-3)}
@@ -27,24 +28,32 @@ rsrc   rfsrc  rfin  50
 rload  rfout  0  50
 
 * ----------------------------------------------------------------------------
-* Enable: first burst, gap, measured burst, through a kit cell
+* Tester inputs through kit cells: reset released, TEST low, CLK running,
+* EN for a first burst, a gap and the measured burst
 * ----------------------------------------------------------------------------
-ven    en_in  0  pwl(0 0 0.5n 0 0.55n {vdd} 15.5n {vdd} 15.55n 0 25.5n 0 25.55n {vdd})
-xben   pa_on    en_in    vlogic 0  sg13g2_buf_4
-xbdet  det_on   0        vlogic 0  sg13g2_buf_4
-xbstb  strobe   0        vlogic 0  sg13g2_buf_4
+ven    en_in   0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 27n 0 27.05n {vdd})
+vclk   clk_in  0  pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
+vrst   rst_in  0  pwl(0 0 1n 0 1.05n {vdd})
+xben   en       en_in    vlogic 0  sg13g2_buf_4
+xbclk  clk      clk_in   vlogic 0  sg13g2_buf_4
+xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
+xbtest test     0        vlogic 0  sg13g2_buf_4
 
+* ----------------------------------------------------------------------------
+* Macro: sequencer as kit cells on VDD, and the analog top
+* ----------------------------------------------------------------------------
+xseq   en test clk rst_n flag pa_on det_on strobe done pass vdd 0  ridspa_selftest
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
 * Long frame gap before the first burst: the bypass and top-gate caps are empty.
 .ic v(xdut.vsw)=0 v(xdut.xstk.g2)=0 v(xdut.vg2)=0
 
 .options method=trap reltol=1e-4
-.save v(rfout) v(pa_on)
+.save v(rfout) v(en)
 
 .control
-tran 0.5p 40.5n 0 1p
-wrdata wakeup.dat v(rfout) v(pa_on)
+tran 0.5p 42n 0 1p
+wrdata wakeup.dat v(rfout) v(en)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 

@@ -16,6 +16,11 @@ CARRIER = 24.125e9
 WINDOW_PERIODS = 24
 LOGIC_THRESHOLD = 0.5
 SPLIT_WINDOW = 5e-9
+GAP_WINDOW = 2e-9
+SWEEP_STEP = 0.5e9
+RATED_DRIVE_DBM = 0.0
+STROBE_PERIODS = 12
+DRIVE_TOLERANCE_DB = 0.05
 
 
 def emit(name, value, digits=4):
@@ -41,6 +46,9 @@ def psat():
     pout_dbm, start, change = settled_power(time, v["rfout"], CARRIER, WINDOW_PERIODS)
     stop = start + WINDOW_PERIODS / CARRIER
     pin_dbm = available_dbm(abs(harmonic(time, v["rfsrc"], CARRIER, start, WINDOW_PERIODS)))
+    if abs(pin_dbm - RATED_DRIVE_DBM) > DRIVE_TOLERANCE_DB:
+        raise MeasurementError(f"the drive is {pin_dbm:.3f} dBm available, not the rated "
+                               f"{RATED_DRIVE_DBM} dBm")
 
     pa_power = mean_over(time, -v["vddpa"] * v["ipa"], start, stop)
     core_power = mean_over(time, -v["vdd"] * v["idd"], start, stop)
@@ -78,8 +86,13 @@ def edges(time, logic, rising, limit=1000):
 
 
 def burst_wakeup(time, rfout, edge, burst_end):
-    """Wake-up of one burst: from the enable edge to within 1 dB of its settled output."""
-    settled_start = burst_end - WINDOW_PERIODS / CARRIER
+    """Wake-up of one burst: from the enable edge to within 1 dB of its settled output.
+
+    The burst's last two windows must agree within the settling tolerance,
+    or the burst has no settled output and no wake-up.
+    """
+    inside = (time >= edge) & (time <= burst_end)
+    _, settled_start, _ = settled_power(time[inside], rfout[inside], CARRIER, WINDOW_PERIODS)
     final = abs(harmonic(time, rfout, CARRIER, settled_start, WINDOW_PERIODS))
     centres, amplitudes = envelope(time, rfout, CARRIER, edge, burst_end, periods=1)
     return settling_time(centres, amplitudes, final, tolerance_db=1.0) - edge, final
@@ -143,6 +156,16 @@ def stress():
     for pair, peak in sorted(peaks.items()):
         emit(f"peak_{pair}_v", peak)
 
+    rises = edges(time, v["en"], True)
+    gap_end = min((rise for rise in rises if rise > falls[0]), default=None)
+    if gap_end is None or gap_end - falls[0] < GAP_WINDOW:
+        raise MeasurementError(f"no gap of {GAP_WINDOW:.2g} s after the first burst")
+    gap = {name: abs(mean_over(time, v[high] - v[low], gap_end - GAP_WINDOW, gap_end))
+           for name, (high, low) in STRESS_PAIRS.items()}
+    gap_name, gap_value = worst(gap)
+    emit("gap_dc_v", gap_value)
+    print(f"worst pair in the gap: {gap_name}")
+
     stop = falls[-1]
     start = stop - SPLIT_WINDOW
     inside = (time >= start) & (time <= stop)
@@ -162,7 +185,8 @@ def stability():
     names = ["s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i"]
     frequency, v = data("stability.dat", names)
     s = {key: v[key + "r"] + 1j * v[key + "i"] for key in ("s11", "s12", "s21", "s22")}
-    value, where = mu_min(frequency, s["s11"], s["s12"], s["s21"], s["s22"], low=1e9, high=60e9)
+    value, where = mu_min(frequency, s["s11"], s["s12"], s["s21"], s["s22"], low=1e9, high=60e9,
+                          max_step=SWEEP_STEP)
     emit("mu_min", value)
     emit("mu_min_freq_ghz", where / 1e9)
 
@@ -172,20 +196,35 @@ def stability():
 # -----------------------------------------------------------------------------
 
 def chain():
-    time, v = data("chain.dat", ["rfout", "done", "pass", "pa_on", "vdd"])
-    end = time[-1]
-    supply = mean_over(time, v["vdd"], time[0], end)
-    done = mean_over(time, v["done"], end - 2e-9, end) > LOGIC_THRESHOLD * supply
-    passed = mean_over(time, v["pass"], end - 2e-9, end) > LOGIC_THRESHOLD * supply
+    names = ["rfout", "done", "pass", "pa_on", "vdd", "test", "strobe", "difference"]
+    time, v = data("chain.dat", names)
+    supply = mean_over(time, v["vdd"], time[0], time[-1])
+    threshold = LOGIC_THRESHOLD * supply
+    tests = edges(time, v["test"], True)
+    strobes = edges(time, v["strobe"], True)
+    if len(tests) != 2 or len(strobes) != 3 or not strobes[1] < tests[1] < strobes[2]:
+        raise MeasurementError(f"expected a self-test with two strobes, then one strobe of a second; "
+                               f"found TEST rising at {tests} and STROBE rising at {strobes}")
+
+    read_end = tests[1]
+    done = mean_over(time, v["done"], read_end - 2e-9, read_end) > threshold
+    passed = mean_over(time, v["pass"], read_end - 2e-9, read_end) > threshold
     emit("selftest_pass", 1.0 if (done and passed) else 0.0)
     emit("selftest_done", 1.0 if done else 0.0)
 
-    rise = crossing(time, v["pa_on"], LOGIC_THRESHOLD * supply, rising=True)
-    fall = crossing(time, v["pa_on"], LOGIC_THRESHOLD * supply, rising=False, after=rise)
+    rise = crossing(time, v["pa_on"], threshold, rising=True)
+    fall = crossing(time, v["pa_on"], threshold, rising=False, after=rise)
     start = fall - WINDOW_PERIODS / CARRIER - 0.2e-9
     if start < rise:
         raise MeasurementError("the on phase is shorter than one window")
     emit("pout_dbm", power_dbm(abs(harmonic(time, v["rfout"], CARRIER, start, WINDOW_PERIODS))))
+
+    window = STROBE_PERIODS / CARRIER
+    at_strobe = mean_over(time, v["difference"], strobes[0] - window, strobes[0])
+    settled = mean_over(time, v["difference"], strobes[2] - window, strobes[2])
+    emit("vdiff_strobe_mv", 1e3 * at_strobe)
+    emit("vdiff_settled_mv", 1e3 * settled)
+    emit("vdiff_change_mv", 1e3 * abs(at_strobe - settled))
 
 
 BENCHES = {"psat": psat, "wakeup": wakeup, "offstate": offstate, "stress": stress,

@@ -17,7 +17,7 @@ def mu_factor(s11, s12, s21, s22):
     return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def mu_min(frequency, s11, s12, s21, s22, low=None, high=None):
+def mu_min(frequency, s11, s12, s21, s22, low=None, high=None, max_step=None):
     """Least mu over the band, with the frequency where it falls."""
     frequency = np.asarray(frequency, dtype=float)
     mu = mu_factor(s11, s12, s21, s22)
@@ -30,5 +30,13 @@ def mu_min(frequency, s11, s12, s21, s22, low=None, high=None):
         band &= frequency <= high * (1 + 1e-9)
     if not np.any(band):
         raise MeasurementError("no frequency in the band")
+    covered = np.sort(frequency[band])
+    if low is not None and covered[0] > low * (1 + 1e-9):
+        raise MeasurementError(f"the sweep starts at {covered[0]:.4g} Hz, above {low:.4g} Hz")
+    if high is not None and covered[-1] < high * (1 - 1e-9):
+        raise MeasurementError(f"the sweep ends at {covered[-1]:.4g} Hz, below {high:.4g} Hz")
+    if max_step is not None and len(covered) > 1 and np.max(np.diff(covered)) > max_step * (1 + 1e-9):
+        raise MeasurementError(f"the sweep has a gap of {np.max(np.diff(covered)):.4g} Hz "
+                               f"(at most {max_step:.4g} Hz)")
     index = np.argmin(np.where(band, mu, np.inf))
     return float(mu[index]), float(frequency[index])

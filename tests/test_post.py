@@ -120,21 +120,50 @@ def test_wakeup_reports_the_slower_burst(run_folder, capsys, taus):
 # chain
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("passed", [1, 0])
-def test_chain_reads_done_and_pass(run_folder, capsys, passed):
-    time = np.linspace(0, 80e-9, 160001)
-    pa_on = np.where((time > 12e-9) & (time < 42e-9), 1.2, 0.0)
+def chain_record(folder, passed, at_strobe=-0.012, settled=-0.010):
+    time = np.linspace(0, 145e-9, 290001)
+    pa_on = np.where(((time > 12e-9) & (time < 42e-9)) | (time > 92e-9), 1.2, 0.0)
     output = np.where(pa_on > 0, 0.9, 0.0) * np.sin(2 * math.pi * F0 * time)
-    done = np.where(time > 72e-9, 1.2, 0.0)
+    done = np.where((time > 72e-9) & (time < 92e-9), 1.2, 0.0)
     result = done * passed
     supply = np.full_like(time, 1.2)
-    write_columns(run_folder / "chain.dat", time, [output, done, result, pa_on, supply])
+    test = np.where(((time > 6e-9) & (time < 16e-9)) | ((time > 86e-9) & (time < 96e-9)), 1.2, 0.0)
+    strobe = np.where(((time > 32.5e-9) & (time < 42.5e-9)) | ((time > 62.5e-9) & (time < 72.5e-9))
+                      | (time > 142.5e-9), 1.2, 0.0)
+    # The difference steps 0.2 ns after the first and third strobes, so
+    # a window on the wrong side of either edge reads another value
+    difference = np.where(time < 32.7e-9, at_strobe, np.where(time < 100e-9, 0.3, settled))
+    difference = np.where(time > 142.7e-9, 0.5, difference)
+    write_columns(folder / "chain.dat", time,
+                  [output, done, result, pa_on, supply, test, strobe, difference])
 
+
+@pytest.mark.parametrize("passed", [1, 0])
+def test_chain_reads_done_and_pass(run_folder, capsys, passed):
+    chain_record(run_folder, passed)
     assert post.main(["chain"]) == 0
     values = figures(capsys)
     assert values["selftest_pass"] == passed
     assert values["selftest_done"] == 1
     assert values["pout_dbm"] == pytest.approx(power_dbm_of(0.9), abs=0.02)
+
+
+@pytest.mark.parametrize("pair", [(-0.012, -0.010), (-0.010, -0.012)])
+def test_chain_compares_the_first_strobe_with_the_settled_one(run_folder, capsys, pair):
+    chain_record(run_folder, 1, *pair)
+    assert post.main(["chain"]) == 0
+    values = figures(capsys)
+    assert values["vdiff_strobe_mv"] == pytest.approx(1e3 * pair[0], abs=1e-3)
+    assert values["vdiff_settled_mv"] == pytest.approx(1e3 * pair[1], abs=1e-3)
+    assert values["vdiff_change_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_chain_without_the_second_test_fails(run_folder, capsys):
+    chain_record(run_folder, 1)
+    data = np.loadtxt(run_folder / "chain.dat")
+    keep = data[:, 0] < 80e-9
+    np.savetxt(run_folder / "chain.dat", data[keep])
+    assert post.main(["chain"]) == 1
 
 
 def power_dbm_of(peak):
