@@ -7,7 +7,7 @@ PDK        := ihp-sg13g2
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG     := signoff/ridspa.toml
-LEAVES     := ridspa_driver ridspa_stack ridspa_switch ridspa_gatedrv \
+LEAVES     := ridspa_driver ridspa_stack ridspa_g2bias ridspa_switch ridspa_gatedrv \
               ridspa_bias ridspa_detector ridspa_comparator
 BENCHES    := psat wakeup offstate stress trip stability chain
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)

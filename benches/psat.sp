@@ -37,11 +37,11 @@ xbstb  strobe   0        vlogic 0  sg13g2_buf_4
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
 .options method=trap reltol=1e-4
-.save v(rfout) v(rfsrc) v(vddpa) v(vdd) i(vpa) i(vdd)
+.save v(rfout) v(rfsrc) v(vddpa) v(vdd) i(vpa) i(vdd) v(xdut.d) v(xdut.mid)
 
 .control
 tran 0.25p 4n 0 1p
-wrdata psat.dat v(rfout) v(rfsrc) v(vddpa) i(vpa) v(vdd) i(vdd)
+wrdata psat.dat v(rfout) v(rfsrc) v(vddpa) i(vpa) v(vdd) i(vdd) v(xdut.d) v(xdut.mid)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 

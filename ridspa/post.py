@@ -37,7 +37,7 @@ def data(name, vectors):
 # -----------------------------------------------------------------------------
 
 def psat():
-    time, v = data("psat.dat", ["rfout", "rfsrc", "vddpa", "ipa", "vdd", "idd"])
+    time, v = data("psat.dat", ["rfout", "rfsrc", "vddpa", "ipa", "vdd", "idd", "d", "mid"])
     pout_dbm, start, change = settled_power(time, v["rfout"], CARRIER, WINDOW_PERIODS)
     stop = start + WINDOW_PERIODS / CARRIER
     pin_dbm = available_dbm(abs(harmonic(time, v["rfsrc"], CARRIER, start, WINDOW_PERIODS)))
@@ -58,6 +58,18 @@ def psat():
     emit("pdc_vddpa_mw", 1e3 * pa_power)
     emit("pdc_vdd_mw", 1e3 * core_power)
     emit("settle_change_db", change, 2)
+    emit("split_ratio", split_ratio(time, v["d"], v["mid"], start, stop))
+
+
+def split_ratio(time, drain, middle, start, stop):
+    """Peak of V(D) - V(MID) over the peak of V(MID) between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasurementError("no samples in the split window")
+    lower = float(np.max(np.abs(middle[inside])))
+    if lower <= 0:
+        raise MeasurementError("MID does not move in the split window")
+    return float(np.max(np.abs(drain[inside] - middle[inside]))) / lower
 
 
 # -----------------------------------------------------------------------------

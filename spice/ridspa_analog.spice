@@ -6,18 +6,22 @@
 .include ridspa_coil.spice
 
 .subckt ridspa_analog RFIN RFOUT VDDPA VDD VSS PA_ON DET_ON STROBE FLAG
-+ l_drv=50p l_feed=90p l_out=150p
++ l_in=600p l_pre=250p l_drv=55p l_feed=80p l_out=150p
 
 * ----------------------------------------------------------------------------
-* Driver and its coil
+* Input match, pre-driver, driver and their coils
 * ----------------------------------------------------------------------------
-xdrv   RFIN VGD FOOT DRV VDD VSS                        ridspa_driver
+* The pre-driver gate (VGP) takes VGD until the bias block has its own mirror.
+xlin   RFIN RFIN_M                                      ridspa_coil l={l_in}
+xdrv   RFIN_M VGD VGD FOOT PDRV DRV VDD VSS             ridspa_driver
+xlp    PDRV VDD                                         ridspa_coil l={l_pre}
 xld    DRV VDD                                          ridspa_coil l={l_drv}
 
 * ----------------------------------------------------------------------------
-* Stacked stage, feed and output network
+* Stacked stage, top-gate bias, feed and output network
 * ----------------------------------------------------------------------------
 xstk   DRV VG1 VG2 D MID OUT VSS                        ridspa_stack
+xg2    VSW VG2 VSS                                      ridspa_g2bias
 xlf    VSW D                                            ridspa_coil l={l_feed}
 xlo    OUT RFOUT                                        ridspa_coil l={l_out}
 
@@ -30,7 +34,7 @@ xgd    PA_ON GATE VDD VDDPA VSS                         ridspa_gatedrv
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias  PA_ON DET_ON VSW VG1 VG2 VGD FOOT IBIAS VDD VDDPA VSS  ridspa_bias
+xbias  PA_ON DET_ON VSW VG1 VG2_UNUSED VGD FOOT IBIAS VDD VDDPA VSS  ridspa_bias
 
 * ----------------------------------------------------------------------------
 * Self-test path

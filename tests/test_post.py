@@ -44,7 +44,9 @@ def test_psat_figures_of_a_known_stage(run_folder, capsys):
     ipa = np.full_like(time, -25e-3)                                     # 35 mW
     vdd = np.full_like(time, 1.2)
     idd = np.full_like(time, -12.5e-3)                                   # 15 mW
-    write_columns(run_folder / "psat.dat", time, [output, source, vddpa, ipa, vdd, idd])
+    middle = 0.5 * (1 + np.sin(2 * math.pi * F0 * time))                # peak 1.0 V
+    drain = middle + 0.6 * (1 + np.sin(2 * math.pi * F0 * time))         # 1.2 V above MID
+    write_columns(run_folder / "psat.dat", time, [output, source, vddpa, ipa, vdd, idd, drain, middle])
 
     assert post.main(["psat"]) == 0
     values = figures(capsys)
@@ -52,13 +54,50 @@ def test_psat_figures_of_a_known_stage(run_folder, capsys):
     assert values["pdc_mw"] == pytest.approx(50.0, rel=1e-3)
     assert values["pae_pct"] == pytest.approx(100 * (10e-3 - 1e-3) / 50e-3, abs=0.1)
     assert values["drain_eff_pct"] == pytest.approx(100 * 10e-3 / 35e-3, abs=0.1)
+    assert values["split_ratio"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_psat_split_from_the_settled_window_only(run_folder, capsys):
+    time = np.linspace(0, 3e-9, 30001)
+    carrier = np.sin(2 * math.pi * F0 * time)
+    flat = np.ones_like(time)
+    middle = 1.0 + 0.5 * carrier                                         # peak 1.5 V
+    drain = middle + 0.6 * (1 + carrier)                                 # 1.2 V above MID
+    early = time < 1e-9
+    drain[early] = middle[early] + 3.0 * (1 + carrier[early])
+    write_columns(run_folder / "psat.dat", time,
+                  [carrier, carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, drain, middle])
+    assert post.main(["psat"]) == 0
+    assert figures(capsys)["split_ratio"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_psat_split_swapped_nodes_differ(run_folder, capsys):
+    time = np.linspace(0, 3e-9, 30001)
+    carrier = np.sin(2 * math.pi * F0 * time)
+    flat = np.ones_like(time)
+    middle = 0.5 * (1 + carrier)
+    drain = middle + 0.6 * (1 + carrier)
+    write_columns(run_folder / "psat.dat", time,
+                  [carrier, carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, middle, drain])
+    assert post.main(["psat"]) == 0
+    assert figures(capsys)["split_ratio"] == pytest.approx(1.2 / 2.2, abs=1e-3)
+
+
+def test_psat_split_with_still_mid_fails(run_folder, capsys):
+    time = np.linspace(0, 3e-9, 30001)
+    carrier = np.sin(2 * math.pi * F0 * time)
+    flat = np.ones_like(time)
+    write_columns(run_folder / "psat.dat", time,
+                  [carrier, carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, 1 + carrier, 0 * flat])
+    assert post.main(["psat"]) == 1
+    assert "split_ratio" not in figures(capsys)
 
 
 def test_psat_without_settling_has_no_value(run_folder, capsys):
     time = np.linspace(0, 3e-9, 30001)
     output = (1 - np.exp(-time / 2e-9)) * np.sin(2 * math.pi * F0 * time)
     flat = np.ones_like(time)
-    write_columns(run_folder / "psat.dat", time, [output, output, flat, -flat, flat, -flat])
+    write_columns(run_folder / "psat.dat", time, [output, output, flat, -flat, flat, -flat, flat, flat])
     assert post.main(["psat"]) == 1
     assert "pout_dbm" not in figures(capsys)
 

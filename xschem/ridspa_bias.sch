@@ -36,11 +36,11 @@ T {RV2BOT length sets VG2 / VSW} 1300 30 0 0 0.2 0.2 {}
 T {M11 40u, RREF 1.3 kohm: the large reference current slews PBIAS twice as fast} -560 -440 0 0 0.15 0.15 {}
 T {M13: holds PBIAS at VDD when idle} -360 -540 0 0 0.15 0.15 {}
 T {M14 160u: 1.5 mA, 150 ohm out of the diode} -160 -540 0 0 0.15 0.15 {}
-T {M15, M19, M35: branch switches, 0.18, 0.10 and 0.35 V of drop at tt, included in the diode sizes} -160 -420 0 0 0.15 0.15 {}
+T {M15, M19, M35: branch switches, 0.18, 0.10 and 0.35 V of drop at tt, included in the diode sizes; M19 is 60u to pass the tripled VGD branch} -160 -420 0 0 0.15 0.15 {}
 T {M16 26u: 0.70 V at 1.5 mA, tt} -160 -240 0 0 0.15 0.15 {}
 T {M17, M21, M37: pull-downs, not timed} -160 -120 0 0 0.15 0.15 {}
-T {M18 90u: 0.8 mA, charges Cin and the MD gate in under 2 ns} 40 -540 0 0 0.15 0.15 {}
-T {M20 4u, 2u fingers as MD: 0.90 V at 0.8 mA, tt} 40 -240 0 0 0.15 0.15 {}
+T {M18 270u: 2.4 mA, recharges Cp and both driver gate lines after the clamps let go} 40 -540 0 0 0.15 0.15 {}
+T {M20 12u, 2u fingers as MD: 0.90 V at 2.4 mA, tt} 40 -240 0 0 0.15 0.15 {}
 T {M22 2u: 18 uA at tt, follows VDD} 240 -540 0 0 0.15 0.15 {}
 T {M25: holds SENSE high while PA_ON is low} 590 -540 0 0 0.15 0.15 {}
 T {M27 to M32: taper into about 1.5 pF of footer gate} 740 -440 0 0 0.15 0.15 {}
@@ -135,17 +135,17 @@ C {lab_pin.sym} -180 -110 0 1 {name=p67 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} -220 -80 0 0 {name=p68 sig_type=std_logic lab=PA_OFF}
 C {lab_pin.sym} -180 -50 0 1 {name=p69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -80 0 1 {name=p70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M18 l=0.26u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M18 l=0.26u w=270u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=p71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -500 0 0 {name=p72 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 -470 0 1 {name=p73 sig_type=std_logic lab=VGD_SOURCE}
 C {lab_pin.sym} 20 -500 0 1 {name=p74 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=M19 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=M19 l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=p75 sig_type=std_logic lab=VGD_SOURCE}
 C {lab_pin.sym} -20 -380 0 0 {name=p76 sig_type=std_logic lab=PA_OFF}
 C {lab_pin.sym} 20 -350 0 1 {name=p77 sig_type=std_logic lab=VGD}
 C {lab_pin.sym} 20 -380 0 1 {name=p78 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M20 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=p79 sig_type=std_logic lab=VGD}
 C {lab_pin.sym} -20 -200 0 0 {name=p80 sig_type=std_logic lab=VGD}
 C {lab_pin.sym} 20 -170 0 1 {name=p81 sig_type=std_logic lab=VSS}

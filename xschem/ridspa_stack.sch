@@ -14,18 +14,18 @@ C {iopin.sym} 0 -480 0 0 {name=p4 lab=D}
 C {iopin.sym} 0 -440 0 0 {name=p5 lab=MID}
 C {iopin.sym} 0 -400 0 0 {name=p6 lab=OUT}
 C {iopin.sym} 0 -360 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CC model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CC model=cap_cmim w=44.72e-6 l=44.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l1 sig_type=std_logic lab=DRV}
 C {lab_pin.sym} 200 -70 0 0 {name=l2 sig_type=std_logic lab=G1}
-T {Cc 4.0 pF: passes 0.8 of the DRV swing onto G1 (0.7 pF plus Miller)} 230 -120 0 0 0.2 0.2 {}
+T {Cc 3.0 pF: passes about 0.75 of the DRV swing onto G1, so DRV swings wider than G1 and MD needs less current} 230 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RG1 w=2e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l3 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 200 130 0 0 {name=l4 sig_type=std_logic lab=G1}
 T {RG1 200 ohm: 1 ns with Cc and the G1 load, costs 0.1 dB of Psat at tt} 230 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWG1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWG1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l5 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 200 330 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {10 fF: gate bus from Cc to the M1 fingers (estimate)} 230 280 0 0 0.2 0.2 {}
+T {20 fF: gate bus from Cc to the 275 M1 fingers (floorplan estimate, see the wire-load note)} 230 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M1 l=0.13u w=550u ng=275 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l7 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=G1}
@@ -43,23 +43,31 @@ C {lab_pin.sym} 1100 -260 0 0 {name=l15 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1100 -200 0 0 {name=l16 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1100 -140 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {Isolated p-well 92u x 6u around M2: about 0.33 pF from MID to D} 1130 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=25.3e-6 l=25.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=31.62e-6 l=31.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l18 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 400 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {C2 0.96 pF (963 fF, the first make size point; it now prints 4.44 pF, see the split note): keeps Psat at ss_hot above 9 dBm. The split at ff_hot, -40 C is 1.24, and 0.35 pF would meet it at 2.6 dB less Psat} 430 -220 0 0 0.2 0.2 {}
+T {C2 1.5 pF: holds G2 within 0.2 V of VG2 at f0 so M2 keeps its on-phase drive; 0.96 pF cost 0.6 dB at ss_hot} 430 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RG2 w=2e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l20 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 400 -370 0 0 {name=l21 sig_type=std_logic lab=G2}
 T {RG2 300 ohm: still 40 times the C2 reactance, 0.5 ns with C2 and the divider} 430 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWMID model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWMID model=cparasitic C=80f spiceprefix=X}
 C {lab_pin.sym} 1100 70 0 0 {name=l22 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1100 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {20 fF: strap from the M1 drains to the M2 sources (estimate)} 1130 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWD model=cparasitic C=20f spiceprefix=X}
+T {80 fF: M1 drain fingers, collector lines and the 100 um MID bus across the well gap (floorplan estimate)} 1130 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWD model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l24 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1100 330 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {20 fF: drain bus to C0 and the feed coil (estimate)} 1130 280 0 0 0.2 0.2 {}
+T {30 fF: M2 drain collectors and the bus to C0, L_F and the detector tap (floorplan estimate)} 1130 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C0 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 0 {name=l26 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1500 -170 0 0 {name=l27 sig_type=std_logic lab=OUT}
 T {C0 1.0 pF: DC block, -6.6 ohm in series with L0 into 50 ohm} 1530 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CWMD model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1500 70 0 0 {name=l40 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1500 130 0 0 {name=l41 sig_type=std_logic lab=D}
+T {30 fF: metal coupling of the M2 source and drain fingers (floorplan estimate)} 1530 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=CWG2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 0 {name=l42 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1500 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
+T {15 fF: M2 gate bus to C2 (floorplan estimate)} 1530 280 0 0 0.2 0.2 {}
