@@ -15,7 +15,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlists rtl fit size typ corners signoff test lock clean
+.PHONY: all setup netlists rtl fit size typ corners signoff test lock clean layout pex lvs-stack
 
 all: netlists rtl
 
@@ -49,6 +49,41 @@ build/xschem/%.spice: xschem/%.sch
 # -----------------------------------------------------------------------------
 
 include rtl/rtl.mk
+
+# -----------------------------------------------------------------------------
+# Drawn core: Magic layout, kit layers, extraction and its sign-off
+# -----------------------------------------------------------------------------
+
+MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY   ?= $(or $(PYTHON_EXE),python3)
+CORE         := ridspa_stack ridspa_switch
+CORE_GDS     := $(CORE:%=build/layout/%.gds)
+
+# Magic carries on after a Tcl error, so the GDS is removed first and checked.
+layout:
+	mkdir -p build/layout
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ridspa_core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	! grep -q '^Error\|^invalid\|^can.t' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	for gds in $(CORE_GDS); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
+	$(KLAYOUT_PY) layout/finish_gds.py $(CORE_GDS)
+
+pex: setup all layout
+	$(KLAYOUT_PY) layout/extract_stack.py
+	signoff run signoff/ridspa_stack.toml
+	signoff run signoff/ridspa_switch.toml
+
+# signoff's LVS refuses the isolbox of the stack's schematic, so netgen
+# compares the devices of the extracted netlist in its stead.
+lvs-stack: netlists
+	grep -v '^C' build/layout/ridspa_stack.extracted.spice > build/layout/extract/devices.spice
+	netgen -batch lvs "build/layout/extract/devices.spice ridspa_stack" \
+	    "build/xschem/ridspa_stack.spice ridspa_stack" \
+	    $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl build/layout/extract/lvs.out \
+	    > build/layout/extract/lvs.log 2>&1
+	grep -q 'Circuits match uniquely' build/layout/extract/lvs.out
+	! grep -q 'Property errors were found' build/layout/extract/lvs.out
 
 # -----------------------------------------------------------------------------
 # Sizing
