@@ -15,9 +15,9 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlists rtl fit size typ corners signoff test lock clean layout pex lvs-stack
+.PHONY: all setup netlists rtl fit size typ corners signoff test lock clean core layout pex lvs-stack
 
-all: netlists rtl
+all: netlists rtl core
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -59,6 +59,13 @@ KLAYOUT_PY   ?= $(or $(PYTHON_EXE),python3)
 CORE         := ridspa_stack ridspa_switch
 CORE_GDS     := $(CORE:%=build/layout/%.gds)
 
+CORE_NET     := $(CORE:%=build/layout/%.extracted.spice)
+
+core: $(CORE_NET)
+
+$(CORE_GDS) &: layout/ridspa_core.tcl layout/finish_gds.py
+	$(MAKE) layout
+
 # Magic carries on after a Tcl error, so the GDS is removed first and checked.
 layout:
 	mkdir -p build/layout
@@ -69,21 +76,23 @@ layout:
 	for gds in $(CORE_GDS); do test -s $$gds || { cat build/layout/magic.log; exit 1; }; done
 	$(KLAYOUT_PY) layout/finish_gds.py $(CORE_GDS)
 
-pex: setup all layout
-	$(KLAYOUT_PY) layout/extract_stack.py
+build/layout/%.extracted.spice: build/layout/%.gds layout/extract_core.py
+	$(KLAYOUT_PY) layout/extract_core.py $*
+
+pex: setup all
 	signoff run signoff/ridspa_stack.toml
 	signoff run signoff/ridspa_switch.toml
 
 # signoff's LVS refuses the isolbox of the stack's schematic, so netgen
 # compares the devices of the extracted netlist in its stead.
-lvs-stack: netlists
-	grep -v '^C' build/layout/ridspa_stack.extracted.spice > build/layout/extract/devices.spice
-	netgen -batch lvs "build/layout/extract/devices.spice ridspa_stack" \
+lvs-stack: netlists core
+	grep -v '^C' build/layout/ridspa_stack.extracted.spice > build/layout/extract/ridspa_stack/devices.spice
+	netgen -batch lvs "build/layout/extract/ridspa_stack/devices.spice ridspa_stack" \
 	    "build/xschem/ridspa_stack.spice ridspa_stack" \
-	    $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl build/layout/extract/lvs.out \
-	    > build/layout/extract/lvs.log 2>&1
-	grep -q 'Circuits match uniquely' build/layout/extract/lvs.out
-	! grep -q 'Property errors were found' build/layout/extract/lvs.out
+	    $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl build/layout/extract/ridspa_stack/lvs.out \
+	    > build/layout/extract/ridspa_stack/lvs.log 2>&1
+	grep -q 'Circuits match uniquely' build/layout/extract/ridspa_stack/lvs.out
+	! grep -q 'Property errors were found' build/layout/extract/ridspa_stack/lvs.out
 
 # -----------------------------------------------------------------------------
 # Sizing
@@ -108,7 +117,7 @@ corners: signoff
 signoff: setup all
 	signoff run $(CONFIG)
 
-test: setup all
+test: setup all lvs-stack
 	$(PYTHON) -m pytest -q tests
 
 lock:

@@ -12,8 +12,8 @@ set m2_finger_w     2.0      ;# M2, sg13_lv_nmos, l 0.13
 set m2_fingers      175
 set iso_l           92.1     ;# isolbox (nBuLay) of M2
 set iso_w           6.0
-set cc_side         51.6     ;# Cc, DRV to G1
-set c2_side         25.3     ;# C2, G2 to VSS
+set cc_side         44.72    ;# Cc, DRV to G1
+set c2_side         31.62    ;# C2, G2 to VSS
 set c0_side         25.8     ;# C0, D to OUT
 set rg1_w           2.0
 set rg1_l           1.3

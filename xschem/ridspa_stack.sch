@@ -22,10 +22,6 @@ C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RG1 w=2e-6 l=1.3e-6 model=rppd body=VSS
 C {lab_pin.sym} 200 70 0 0 {name=l3 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 200 130 0 0 {name=l4 sig_type=std_logic lab=G1}
 T {RG1 200 ohm: 1 ns with Cc and the G1 load, costs 0.1 dB of Psat at tt} 230 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWG1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l5 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 200 330 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {20 fF: gate bus from Cc to the 275 M1 fingers (floorplan estimate, see the wire-load note)} 230 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M1 l=0.13u w=550u ng=275 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l7 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=G1}
@@ -38,7 +34,7 @@ C {lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 720 -170 0 1 {name=l13 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 720 -200 0 1 {name=l14 sig_type=std_logic lab=MID}
 T {M2 350u as make size gave: Ron 2.9 ohm with G2 near 1.0 V in the on phase at tt; body on MID in the isolated well} 760 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1100 -200 0 0 {name=D1 model=isolbox l=92u w=6u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1100 -200 0 0 {name=D1 model=isolbox l=92.1u w=6u spiceprefix=X}
 C {lab_pin.sym} 1100 -260 0 0 {name=l15 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1100 -200 0 0 {name=l16 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1100 -140 0 0 {name=l17 sig_type=std_logic lab=VSS}
@@ -51,23 +47,7 @@ C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RG2 w=2e-6 l=2.2e-6 model=rppd body=VS
 C {lab_pin.sym} 400 -430 0 0 {name=l20 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 400 -370 0 0 {name=l21 sig_type=std_logic lab=G2}
 T {RG2 300 ohm: still 40 times the C2 reactance, 0.5 ns with C2 and the divider} 430 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWMID model=cparasitic C=80f spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 0 {name=l22 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 1100 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {80 fF: M1 drain fingers, collector lines and the 100 um MID bus across the well gap (floorplan estimate)} 1130 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 300 0 0 {name=CWD model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l24 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1100 330 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {30 fF: M2 drain collectors and the bus to C0, L_F and the detector tap (floorplan estimate)} 1130 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C0 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 0 {name=l26 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1500 -170 0 0 {name=l27 sig_type=std_logic lab=OUT}
 T {C0 1.0 pF: DC block, -6.6 ohm in series with L0 into 50 ohm} 1530 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CWMD model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 0 {name=l40 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 1500 130 0 0 {name=l41 sig_type=std_logic lab=D}
-T {30 fF: metal coupling of the M2 source and drain fingers (floorplan estimate)} 1530 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=CWG2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1500 270 0 0 {name=l42 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1500 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {15 fF: M2 gate bus to C2 (floorplan estimate)} 1530 280 0 0 0.2 0.2 {}
