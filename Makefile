@@ -15,7 +15,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlists rtl fit size typ corners signoff test lock clean core layout pex lvs-stack
+.PHONY: all setup netlists rtl fit size typ corners crossed signoff test lock clean core layout pex lvs-stack
 
 all: netlists rtl core
 
@@ -113,6 +113,17 @@ typ: setup all
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 corners: signoff
+
+# Crossed corners, outside CI: each block's shortest bench once at each.
+CROSSED         := ss_cold_bcs ff_hot_low ff_hot_wcs ss_hot_bcs
+CROSSED_BENCHES := psat stability offstate trip
+
+crossed: setup all
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner -j 1 \
+	        > build/crossed/$$bench.$$corner.out 2>&1 || exit 1; \
+	    head -n 1 build/crossed/$$bench.$$corner.out; done; done
 
 signoff: setup all
 	signoff run $(CONFIG)
