@@ -32,7 +32,7 @@ xbstb  strobe   0        vlogic 0  sg13g2_buf_4
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
 .control
-sp lin 119 1e9 60e9
+sp lin 239 1e9 120e9
 wrdata stability.dat real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_2_1) imag(S_2_1) real(S_2_2) imag(S_2_2)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -202,6 +202,12 @@ def stability():
     emit("mu_min", value)
     emit("mu_min_freq_ghz", where / 1e9)
 
+    # Up to 120 GHz, beyond the row, because the devices' fT passes 60 GHz
+    value, where = mu_min(frequency, s["s11"], s["s12"], s["s21"], s["s22"], low=1e9, high=120e9,
+                          max_step=SWEEP_STEP)
+    emit("mu_min_wide", value)
+    emit("mu_min_wide_freq_ghz", where / 1e9)
+
 
 # -----------------------------------------------------------------------------
 # chain

@@ -47,8 +47,9 @@ def psat_record(folder, source_peak):
     output = 1.0 * np.sin(2 * math.pi * F0 * time)
     source = source_peak * np.sin(2 * math.pi * F0 * time)
     flat = np.ones_like(time)
+    middle = 0.5 * (1 + np.sin(2 * math.pi * F0 * time))
     write_columns(folder / "psat.dat", time, [output, source, 1.4 * flat, -25e-3 * flat,
-                                              1.2 * flat, -12.5e-3 * flat])
+                                              1.2 * flat, -12.5e-3 * flat, 2 * middle, middle])
 
 
 def test_psat_reads_the_rated_drive(run_folder, capsys):
@@ -209,3 +210,33 @@ def test_truncated_line_among_good_ones_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["a", "b"])
+
+
+def stability_record(folder, frequency):
+    s11 = np.where(np.isclose(frequency, 30e9), 0.3, 0.0) + 0j
+    s22 = np.where(np.isclose(frequency, 80e9), 0.6, 0.0) + 0j
+    s12 = np.full_like(frequency, 0.5, dtype=complex)
+    s21 = np.full_like(frequency, 0.5, dtype=complex)
+    columns = []
+    for value in (s11, s12, s21, s22):
+        columns += [value.real, value.imag]
+    write_columns(folder / "stability.dat", frequency, columns)
+    return s11, s12, s21, s22
+
+
+def test_stability_reads_the_band_and_beyond(run_folder, capsys):
+    frequency = np.linspace(1e9, 120e9, 239)
+    s11, s12, s21, s22 = stability_record(run_folder, frequency)
+    assert post.main(["stability"]) == 0
+    values = figures(capsys)
+    in_band = mu_factor([0.3], [0.5], [0.5], [0.0])[0]
+    beyond = mu_factor([0.0], [0.5], [0.5], [0.6])[0]
+    assert values["mu_min"] == pytest.approx(in_band, rel=1e-3)
+    assert values["mu_min_freq_ghz"] == pytest.approx(30.0)
+    assert values["mu_min_wide"] == pytest.approx(min(in_band, beyond), rel=1e-3)
+    assert values["mu_min_wide_freq_ghz"] == pytest.approx(80.0)
+
+
+def test_stability_refuses_a_sweep_that_stops_at_60_ghz(run_folder, capsys):
+    stability_record(run_folder, np.linspace(1e9, 60e9, 119))
+    assert post.main(["stability"]) == 1

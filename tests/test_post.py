@@ -9,6 +9,7 @@ import pytest
 from ridspa import post
 
 F0 = 24.125e9
+RATED = math.sqrt(8 * 50 * 1e-3)                                     # 0 dBm available
 
 
 def write_columns(path, time, columns):
@@ -66,7 +67,7 @@ def test_psat_split_from_the_settled_window_only(run_folder, capsys):
     early = time < 1e-9
     drain[early] = middle[early] + 3.0 * (1 + carrier[early])
     write_columns(run_folder / "psat.dat", time,
-                  [carrier, carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, drain, middle])
+                  [carrier, RATED * carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, drain, middle])
     assert post.main(["psat"]) == 0
     assert figures(capsys)["split_ratio"] == pytest.approx(0.8, abs=1e-3)
 
@@ -78,7 +79,7 @@ def test_psat_split_swapped_nodes_differ(run_folder, capsys):
     middle = 0.5 * (1 + carrier)
     drain = middle + 0.6 * (1 + carrier)
     write_columns(run_folder / "psat.dat", time,
-                  [carrier, carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, middle, drain])
+                  [carrier, RATED * carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, middle, drain])
     assert post.main(["psat"]) == 0
     assert figures(capsys)["split_ratio"] == pytest.approx(1.2 / 2.2, abs=1e-3)
 
@@ -88,7 +89,7 @@ def test_psat_split_with_still_mid_fails(run_folder, capsys):
     carrier = np.sin(2 * math.pi * F0 * time)
     flat = np.ones_like(time)
     write_columns(run_folder / "psat.dat", time,
-                  [carrier, carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, 1 + carrier, 0 * flat])
+                  [carrier, RATED * carrier, 1.4 * flat, -0.02 * flat, 1.2 * flat, -0.01 * flat, 1 + carrier, 0 * flat])
     assert post.main(["psat"]) == 1
     assert "split_ratio" not in figures(capsys)
 

@@ -19,3 +19,5 @@ layout/ridspa_core.tcl draws ridspa_stack and ridspa_switch with the kit's Magic
 | Layout fault with a 0.85 um via1 on each stripe | the kit's DRC passed | a stripe runs down or up from its via alone, so the metal2 of neighbouring stripes never faces across the 0.25 um gap | not used |
 | Layout fault with 0.32 um metal2 stripes | the kit's DRC passed | for the same reason, neighbouring stripes meet only at corners, farther apart than 0.21 um | not used |
 | Layout fault with the switch rows strapped alike | LVS passed | swapping source and drain of a row leaves the same transistor between VDDPA and VSW | the fault puts the switch's n-well taps under the VSW buses, and LVS fails on the pMOS bodies |
+| G1 fed from Cc at the centre by a metal3 bus along the lower gate bar of M1, tapped every fourth stripe, with the metal1 join bar under the VSS bus removed | G1 to VSS rose from 99 to 120 fF in the extracted stack | the bus lies across the 138 metal2 source stripes, and their sidewalls under metal3 add about 8 fF to the bus's own fringe | not used |
+| The same bus on metal4, 0.5 um wide, tapped every eighth stripe | G1 to VSS 101 fF and G1 to MID 27 fF against 99 and 25 fF, Psat 8.93 against 8.99 dBm (psat bench, ss_hot, extracted stack), DRC clean and make lvs-stack matched | a bus along a 140 um row costs as much fringe as the join bar that it replaces, and the cost falls on G1 | not used. The drawing keeps the gate spines at both ends. A lower G1 load needs shorter rows, not a longer bus |
