@@ -155,8 +155,15 @@ STRESS_PAIRS = {
 }
 
 
+DRIVER_PAIRS = {
+    "md_dg": ("drv", "gm"), "md_ds": ("drv", "sf"), "md_gs": ("gm", "sf"),
+    "mp_dg": ("pdrv", "gp"), "mp_ds": ("pdrv", "sp"), "mp_gs": ("gp", "sp"),
+}
+
+
 def stress():
-    time, v = data("stress.dat", ["d", "mid", "g1", "g2", "en"])
+    names = ["d", "mid", "g1", "g2", "en", "drv", "gm", "sf", "pdrv", "gp", "sp"]
+    time, v = data("stress.dat", names)
     v["vss"] = np.zeros_like(time)
     falls = edges(time, v["en"], False)
     if len(falls) != 2:
@@ -167,6 +174,11 @@ def stress():
     emit("vpeak_v", value)
     for pair, peak in sorted(peaks.items()):
         emit(f"peak_{pair}_v", peak)
+
+    driver = {name: float(np.max(np.abs(v[high] - v[low]))) for name, (high, low) in DRIVER_PAIRS.items()}
+    driver_name, driver_value = worst(driver)
+    emit("driver_vpeak_v", driver_value)
+    print(f"worst driver pair: {driver_name}")
 
     rises = edges(time, v["en"], True)
     gap_end = min((rise for rise in rises if rise > falls[0]), default=None)

@@ -121,7 +121,13 @@ def stress_record(folder):
         "g1": 0.45 + 0.35 * np.sin(2 * math.pi * 1e9 * time + 2.0) * on,
         "g2": np.where(burst, 1.55, 0.95) + 0.25 * wave * on,
     }
-    write_columns(folder / "stress.dat", time, [nodes["d"], nodes["mid"], nodes["g1"], nodes["g2"], enable])
+    driver = {
+        "drv": 1.2 + 0.9 * wave * on, "gm": 0.9 - 0.4 * wave * on, "sf": 0.05 * on,
+        "pdrv": 1.2 + 0.5 * wave * on, "gp": 0.9 - 0.2 * wave * on, "sp": 0.03 * on,
+    }
+    write_columns(folder / "stress.dat", time,
+                  [nodes["d"], nodes["mid"], nodes["g1"], nodes["g2"], enable] + list(driver.values()))
+    nodes.update(driver)
     nodes["vss"] = np.zeros_like(time)
     return time, nodes
 
@@ -139,6 +145,17 @@ def test_stress_measures_each_pair_across_its_own_nodes(run_folder, capsys):
     for pair, (high, low) in PAIRS.items():
         expected = np.max(np.abs(nodes[high] - nodes[low]))
         assert values[f"peak_{pair}_v"] == pytest.approx(expected, rel=1e-3), pair
+
+
+def test_stress_reads_the_driver_devices_apart(run_folder, capsys):
+    time, nodes = stress_record(run_folder)
+    assert post.main(["stress"]) == 0
+    values = figures(capsys)
+    pairs = [("drv", "gm"), ("drv", "sf"), ("gm", "sf"), ("pdrv", "gp"), ("pdrv", "sp"), ("gp", "sp")]
+    expected = max(np.max(np.abs(nodes[high] - nodes[low])) for high, low in pairs)
+    assert values["driver_vpeak_v"] == pytest.approx(expected, rel=1e-3)
+    stacked = max(np.max(np.abs(nodes[high] - nodes[low])) for high, low in PAIRS.values())
+    assert values["vpeak_v"] == pytest.approx(stacked, rel=1e-3)
 
 
 def test_stress_reads_the_dc_held_in_the_gap(run_folder, capsys):
