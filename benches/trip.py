@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# trip.py   test-flag trip point by bisection on the drive
+# trip.py   test-flag trip point by a search on the drive
 # =============================================================================
 import os
 import resource
@@ -13,12 +13,12 @@ sys.path.insert(0, str(ROOT))
 from ridspa import MeasurementError                                  # noqa: E402
 from ridspa.search import find_trip                                  # noqa: E402
 from ridspa.shared import Session                                    # noqa: E402
-from ridspa.waveform import read_wrdata, settled_power               # noqa: E402
+from ridspa.waveform import crossing, mean_over, read_wrdata, settled_power  # noqa: E402
 
 CARRIER = 24.125e9
 WINDOW_PERIODS = 12
-STROBE_AT = 2.0e-9
-STOP_AT = 5.0e-9
+CLOCK_EDGE_AT = 2.4e-9
+STOP_AT = 4.4e-9
 LOW_DRIVE_DBM = -25.0
 HIGH_DRIVE_DBM = 0.0
 
@@ -46,15 +46,59 @@ rload  rfout  0  50
 
 xbon   pa_on    vlogic   vlogic 0  sg13g2_buf_4
 xbdet  det_on   vlogic   vlogic 0  sg13g2_buf_4
-vstb   stb_in 0  pwl(0 0 {strobe} 0 {strobe_end} {{vdd}})
-xbstb  strobe   stb_in   vlogic 0  sg13g2_buf_4
+
+* Strobe from a flip-flop, as the sequencer makes it
+vclk   clk_in  0  pulse(0 {{vdd}} {clock_edge} 50p 50p 5n 10n)
+vrst   rst_in  0  pwl(0 0 0.2n 0 0.25n {{vdd}})
+xbclk  clk      clk_in   vlogic 0  sg13g2_buf_4
+xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
+xstb   strobe   clk vlogic rst_n  vlogic 0  sg13g2_dfrbpq_1
+
+* FLAG loaded by the sequencer's input cells
+xlmux  flag_mux  flag_on flag flag_select  vlogic 0  sg13g2_mux2_1
+xlnor  flag_nor  flag flag_on              vlogic 0  sg13g2_nor2b_1
+rfon   flag_on      0  1k
+rfsel  flag_select  vlogic  1k
 
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
 .options method=trap reltol=1e-4
-.save v(rfout) v(flag)
+.save v(rfout) v(flag) v(strobe) v(xdut.vdet) v(xdut.vref)
 .end
 """
+
+
+def read_step(path, supply):
+    """Flag, settled output in dBm and VDET - VREF ahead of the strobe, from one read."""
+    time, vectors = read_wrdata(path, ["rfout", "flag", "strobe", "difference"])
+    strobe_at = crossing(time, vectors["strobe"], 0.5 * supply, rising=True)
+    before = time <= strobe_at
+    output_dbm, window_start, _ = settled_power(time[before], vectors["rfout"][before],
+                                                CARRIER, WINDOW_PERIODS)
+    difference = mean_over(time, vectors["difference"], window_start, strobe_at)
+    flag_level = vectors["flag"][-1]
+    if 0.2 * supply < flag_level < 0.8 * supply:
+        raise MeasurementError(f"FLAG at {flag_level:.3f} V is not a logic level")
+    return int(flag_level > 0.5 * supply), output_dbm, difference
+
+
+def search(session, folder, supply):
+    """Trip point of one sample, each read a fresh transient in one session."""
+    step_file = folder / "trip_step.dat"
+
+    def evaluate(drive_dbm):
+        # A read whose wrdata never ran must not see the read before it
+        step_file.unlink(missing_ok=True)
+        session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
+        session.command("reset")
+        session.command(f"tran 0.5p {STOP_AT} 0 1p")
+        session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref)")
+        flag, output_dbm, difference = read_step(step_file, supply)
+        print(f"step: drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, "
+              f"VDET - VREF {1e3 * difference:8.2f} mV, flag {flag}")
+        return flag, output_dbm, difference
+
+    return find_trip(evaluate, LOW_DRIVE_DBM, HIGH_DRIVE_DBM)
 
 
 def main():
@@ -70,7 +114,7 @@ def main():
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck = folder / "trip.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=ROOT,
-                                strobe=STROBE_AT, strobe_end=STROBE_AT + 50e-12))
+                                clock_edge=CLOCK_EDGE_AT))
 
     session = Session(folder / "trip_ngspice.log")
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -80,35 +124,17 @@ def main():
         for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
             session.command(f"osdi {osdi / model}.osdi")
         session.command(f"source {deck}")
-
-        def evaluate(drive_dbm):
-            # A step whose wrdata never ran must not read the step before it
-            (folder / "trip_step.dat").unlink(missing_ok=True)
-            session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
-            session.command("reset")
-            session.command(f"tran 0.5p {STOP_AT} 0 1p")
-            session.command(f"wrdata {folder / 'trip_step.dat'} v(rfout) v(flag)")
-            time, vectors = read_wrdata(folder / "trip_step.dat", ["rfout", "flag"])
-            before = time <= STROBE_AT
-            output_dbm, _, _ = settled_power(time[before], vectors["rfout"][before], CARRIER,
-                                             WINDOW_PERIODS)
-            flag_level = vectors["flag"][-1]
-            if 0.2 * supply < flag_level < 0.8 * supply:
-                raise MeasurementError(f"FLAG at {flag_level:.3f} V is not a logic level")
-            flag = int(flag_level > 0.5 * supply)
-            print(f"step: drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, flag {flag}")
-            return flag, output_dbm
-
-        trip, steps = find_trip(evaluate, LOW_DRIVE_DBM, HIGH_DRIVE_DBM)
+        trip, steps = search(session, folder, supply)
     except MeasurementError as error:
         print(f"trip: error: {error}", file=sys.stderr)
         return 1
     finally:
         session.close()
 
+    usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"trip_dbm = {trip:.3f}")
     print(f"trip_steps = {len(steps)}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

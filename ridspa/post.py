@@ -188,8 +188,127 @@ def chain():
     emit("pout_dbm", power_dbm(abs(harmonic(time, v["rfout"], CARRIER, start, WINDOW_PERIODS))))
 
 
+# -----------------------------------------------------------------------------
+# reference loop
+# -----------------------------------------------------------------------------
+
+LOOP_LOW_FREQUENCY_PHASE_DEG = 45
+
+
+def loop_margins(frequency, loop):
+    """Low-frequency gain in dB and the least phase margin of a loop gain.
+
+    The loop gain must start above 0 dB within 45 degrees of the positive
+    real axis (negative feedback) and fall through 0 dB inside the sweep. The phase is
+    unwrapped from the low end and the margin is taken at every downward
+    crossing of 0 dB, interpolated in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or np.any(frequency <= 0):
+        raise MeasurementError("the loop sweep needs positive frequencies")
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise MeasurementError("the loop gain has a zero or a value that is not finite")
+
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > LOOP_LOW_FREQUENCY_PHASE_DEG:
+        raise MeasurementError(f"the loop gain starts at {phase[0]:.1f} degrees, not as negative feedback")
+    if gain_db[0] <= 0:
+        raise MeasurementError(f"the loop gain starts at {gain_db[0]:.1f} dB, below 0 dB")
+
+    margins = []
+    for index in range(1, len(frequency)):
+        if gain_db[index - 1] > 0 >= gain_db[index]:
+            fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+            log_frequency = (math.log10(frequency[index - 1])
+                             + fraction * (math.log10(frequency[index]) - math.log10(frequency[index - 1])))
+            crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+            margins.append((180 + crossing_phase, 10 ** log_frequency))
+    if not margins:
+        raise MeasurementError("the loop gain does not fall through 0 dB inside the sweep")
+    margin, crossover = min(margins)
+    return gain_db[0], margin, crossover
+
+
+def reference_loop():
+    figures = {}
+    for state in ("on", "off"):
+        frequency, v = data(f"loop_{state}.dat", ["loop_real", "loop_imag"])
+        figures[state] = loop_margins(frequency, v["loop_real"] + 1j * v["loop_imag"])
+    _, margin = worst({state: values[1] for state, values in figures.items()}, larger_is_worse=False)
+    _, gain = worst({state: values[0] for state, values in figures.items()}, larger_is_worse=False)
+    emit("ref_phase_margin_deg", margin)
+    emit("ref_loop_gain_db", gain)
+    for state, (gain_db, margin_deg, crossover) in figures.items():
+        emit(f"ref_loop_gain_{state}_db", gain_db)
+        emit(f"ref_phase_margin_{state}_deg", margin_deg)
+        emit(f"ref_crossover_{state}_khz", crossover / 1e3)
+
+
+# -----------------------------------------------------------------------------
+# reference start-up
+# -----------------------------------------------------------------------------
+
+START_SUPPLY_FRACTION = 0.9
+START_TOLERANCE = 0.01
+START_FINAL_WINDOW = 0.05
+
+
+def start_time(time, supply, current):
+    """Time from the supply crossing 90 % of its final value to the current
+    entering and staying within 1 % of its final value, and that final value.
+
+    The final value is the mean of the last 5 % of the record, which must
+    agree with the 5 % before it.
+    """
+    time = np.asarray(time, dtype=float)
+    window = START_FINAL_WINDOW * (time[-1] - time[0])
+    final_start = time[-1] - window
+    tail = time >= final_start
+    before = (time >= final_start - window) & (time < final_start)
+    if np.count_nonzero(tail) < 2 or np.count_nonzero(before) < 2:
+        raise MeasurementError("the record has too few samples at its end")
+    final_supply = float(np.mean(supply[tail]))
+    final_current = float(np.mean(current[tail]))
+    if final_supply <= 0 or final_current <= 0:
+        raise MeasurementError(f"final supply {final_supply} V and current {final_current} A must be positive")
+
+    # A slow drift stays inside a band drawn about its own last mean, so the
+    # last two windows must agree to a tenth of the band.
+    drift = abs(float(np.mean(current[before])) - final_current)
+    if drift > 0.1 * START_TOLERANCE * final_current:
+        raise MeasurementError(f"the current still drifts by {1e9 * drift:.2f} nA at the end of the record")
+
+    band = START_TOLERANCE * final_current
+    outside = np.nonzero(np.abs(current - final_current) > band)[0]
+    if len(outside) and time[outside[-1]] >= final_start:
+        raise MeasurementError("the current has not settled by the end of the record")
+    settled = time[outside[-1] + 1] if len(outside) else time[0]
+
+    supply_up = crossing(time, supply, START_SUPPLY_FRACTION * final_supply, rising=True)
+    return max(settled - supply_up, 0.0), final_current
+
+
+def reference_start():
+    figures = {}
+    for ramp in ("slow", "fast"):
+        time, v = data(f"start_{ramp}.dat", ["vdd", "iref"])
+        figures[ramp] = start_time(time, v["vdd"], v["iref"])
+    _, value = worst({ramp: values[0] for ramp, values in figures.items()})
+    slow_current, fast_current = figures["slow"][1], figures["fast"][1]
+    if abs(slow_current - fast_current) > START_TOLERANCE * max(slow_current, fast_current):
+        raise MeasurementError(f"the two ramps settle to different currents, "
+                               f"{1e6 * slow_current:.3f} and {1e6 * fast_current:.3f} uA")
+    emit("ref_start_ns", 1e9 * value)
+    emit("ref_start_slow_ns", 1e9 * figures["slow"][0])
+    emit("ref_start_fast_ns", 1e9 * figures["fast"][0])
+    emit("iref_ua", 1e6 * fast_current)
+
+
 BENCHES = {"psat": psat, "wakeup": wakeup, "offstate": offstate, "stress": stress,
-           "stability": stability, "chain": chain}
+           "stability": stability, "chain": chain, "reference_loop": reference_loop,
+           "reference_start": reference_start}
 
 
 def main(argv=None):

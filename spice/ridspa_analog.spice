@@ -30,7 +30,11 @@ xgd    PA_ON GATE VDD VDDPA VSS                         ridspa_gatedrv
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias  PA_ON DET_ON VSW VG1 VG2 VGD FOOT IBIAS VDD VDDPA VSS  ridspa_bias
+xbias  PA_ON DET_ON VG1 VGP VGD FOOT IBIAS VDD VSS        ridspa_bias
+
+* Top-gate divider on VSW, kit rppd, until the rectified top-gate bias lands.
+xrv2t  VSW VG2 VSS           rppd w=8e-6 l=2.8e-6 m=1 b=0
+xrv2b  VG2 VSS VSS           rppd w=2e-6 l=37.5e-6 m=1 b=0
 
 * ----------------------------------------------------------------------------
 * Self-test path

@@ -46,41 +46,102 @@ def test_mu_min_band_edges_and_bad_input():
 
 
 # -----------------------------------------------------------------------------
-# Trip bisection
+# Trip search
 # -----------------------------------------------------------------------------
 
-def linear_part(threshold_dbm, gain_db=10.0):
-    """A part whose output follows the drive and whose flag trips at a threshold."""
+def compressing_output(drive_dbm):
+    """Output of a part with 18.5 dB small-signal gain that compresses above -10 dBm drive."""
+    return drive_dbm + 18.5 - 3.0 * np.log1p(np.exp((drive_dbm + 10.0) / 3.0))
+
+
+def part(flag_turns_dbm, zero_dbm=None, slope_v_per_db=0.038):
+    """A part whose flag turns at one output and whose VDET - VREF crosses zero at another."""
+    zero_dbm = flag_turns_dbm if zero_dbm is None else zero_dbm
+
     def evaluate(drive_dbm):
-        output = drive_dbm + gain_db
-        return int(output >= threshold_dbm), output
+        output = float(compressing_output(drive_dbm))
+        return int(output >= flag_turns_dbm), output, slope_v_per_db * (output - zero_dbm)
     return evaluate
 
 
-@pytest.mark.parametrize("threshold", [0.37, 3.0, 5.81])
-def test_bisection_finds_a_known_threshold(threshold):
-    trip, steps = find_trip(linear_part(threshold), -20.0, 0.0)
-    assert trip == pytest.approx(threshold, abs=0.1)
-    assert len(steps) < 20
+def final_bracket(steps):
+    low = max((step for step in steps if step[1] == 0), key=lambda step: step[0])
+    high = min((step for step in steps if step[1] == 1), key=lambda step: step[0])
+    return low, high
 
 
-def test_bisection_refuses_a_flag_stuck_high():
+@pytest.mark.parametrize("flag_turns", [0.37, 2.96, 3.0, 5.81])
+@pytest.mark.parametrize("offset_db", [-0.21, 0.0, 0.13])
+def test_search_ends_on_a_narrow_bracket_of_both_flags(flag_turns, offset_db):
+    trip, steps = find_trip(part(flag_turns, zero_dbm=flag_turns - offset_db), -25.0, 0.0)
+    low, high = final_bracket(steps)
+    assert low[2] < flag_turns <= high[2]
+    assert high[2] - low[2] <= 0.1
+    assert trip == pytest.approx(0.5 * (low[2] + high[2]), abs=1e-9)
+    assert trip == pytest.approx(flag_turns, abs=0.05)
+
+
+def test_search_follows_the_flag_not_the_difference():
+    # VDET - VREF crosses zero at 3.0 dBm, while the comparator's offset moves
+    # the flag's turn to 3.4 dBm; the bracket must hold 3.4 dBm.
+    trip, steps = find_trip(part(3.4, zero_dbm=3.0), -25.0, 0.0)
+    low, high = final_bracket(steps)
+    assert low[2] < 3.4 <= high[2]
+    assert trip == pytest.approx(3.4, abs=0.05)
+
+
+def test_search_is_short_when_the_difference_is_near():
+    reads = [len(find_trip(part(turn, zero_dbm=turn + 0.05), -25.0, 0.0)[1]) for turn in (1.0, 3.0, 5.0)]
+    assert max(reads) <= 9
+
+
+def test_search_works_without_a_difference():
+    def evaluate(drive):
+        output = float(compressing_output(drive))
+        return int(output >= 2.5), output, None
+    trip, _ = find_trip(evaluate, -25.0, 0.0)
+    assert trip == pytest.approx(2.5, abs=0.05)
+
+
+def test_search_refuses_a_flag_stuck_high():
     with pytest.raises(MeasurementError, match="low bracket"):
-        find_trip(lambda drive: (1, drive + 10.0), -20.0, 0.0)
+        find_trip(lambda drive: (1, float(compressing_output(drive)), 0.1), -25.0, 0.0)
 
 
-def test_bisection_refuses_a_flag_stuck_low():
+def test_search_refuses_a_flag_stuck_low():
     with pytest.raises(MeasurementError, match="high bracket"):
-        find_trip(lambda drive: (0, drive + 10.0), -20.0, 0.0)
+        find_trip(lambda drive: (0, float(compressing_output(drive)), -0.1), -25.0, 0.0)
 
 
-def test_bisection_refuses_brackets_that_do_not_reach():
+def test_search_refuses_brackets_that_do_not_reach():
     with pytest.raises(MeasurementError, match="low bracket"):
-        find_trip(linear_part(3.0), -11.0, 0.0)
+        find_trip(part(3.0), -18.0, 0.0)
     with pytest.raises(MeasurementError, match="high bracket"):
-        find_trip(linear_part(3.0), -20.0, -3.0)
+        find_trip(part(3.0), -25.0, -12.0)
 
 
-def test_bisection_refuses_a_garbled_flag():
+@pytest.mark.parametrize("bad_drive", [-25.0, 0.0])
+def test_search_refuses_nan_output_at_a_bracket(bad_drive):
+    good = part(3.0)
+
+    def evaluate(drive):
+        flag, output, difference = good(drive)
+        return flag, (float("nan") if drive == bad_drive else output), difference
+    with pytest.raises(MeasurementError, match="output"):
+        find_trip(evaluate, -25.0, 0.0)
+
+
+def test_search_refuses_nan_output_inside():
+    good = part(3.0)
+
+    def evaluate(drive):
+        flag, output, difference = good(drive)
+        return flag, (output if drive in (-25.0, 0.0) else float("nan")), difference
+    with pytest.raises(MeasurementError, match="output"):
+        find_trip(evaluate, -25.0, 0.0)
+
+
+def test_search_refuses_a_garbled_flag():
     with pytest.raises(MeasurementError):
-        find_trip(lambda drive: (0.5, drive + 10.0), -20.0, 0.0)
+        find_trip(lambda drive: (0.5, float(compressing_output(drive)), 0.0), -25.0, 0.0)
+

@@ -57,3 +57,7 @@ C {lab_pin.sym} 430 400 0 0 {name=l26 sig_type=std_logic lab=FOOT_B}
 C {lab_pin.sym} 470 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {MSH 60u: 17 ohm gate clamp while off, so the LO drive no longer rectifies through MD into the footer} 480 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CDEC model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -130 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 -70 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {CDEC 9.6 pF: returns the driver coil's carrier current inside the macro} 1430 -120 0 0 0.2 0.2 {}

@@ -1,0 +1,102 @@
+# =============================================================================
+# test_trip_bench.py   trip bench code on a stand-in simulator
+# =============================================================================
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ridspa import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trip_bench", ROOT / "benches" / "trip.py")
+trip_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(trip_bench)
+
+SUPPLY = 1.2
+CARRIER = 24.125e9
+
+
+def output_dbm(drive_dbm):
+    return drive_dbm + 18.5 - 3.0 * np.log1p(np.exp((drive_dbm + 10.0) / 3.0))
+
+
+class StandIn:
+    """Answers the bench's commands with waveforms of a known part."""
+
+    def __init__(self, flag_turns_dbm, zero_dbm, output_error_db=0.0, nan_at=None):
+        self.flag_turns_dbm = flag_turns_dbm
+        self.zero_dbm = zero_dbm
+        self.output_error_db = output_error_db
+        self.nan_at = nan_at
+        self.drive = None
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        match = re.match(r"alterparam pin_dbm=(\S+)", text)
+        if match:
+            self.drive = float(match.group(1))
+        if text.startswith("wrdata"):
+            self.write(Path(text.split()[1]))
+        return []
+
+    def write(self, path):
+        time = np.arange(0.0, trip_bench.STOP_AT, 0.5e-12)
+        output = float(output_dbm(self.drive)) + self.output_error_db
+        amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (output / 10))
+        rfout = amplitude * np.sin(2 * np.pi * CARRIER * time)
+        if self.nan_at is not None and abs(self.drive - self.nan_at) < 1e-6:
+            rfout[len(rfout) // 2] = np.nan
+        strobe_at = 2.5e-9
+        strobe = np.where(time > strobe_at, SUPPLY, 0.0)
+        high = output >= self.flag_turns_dbm
+        flag = np.where((time > strobe_at + 1e-9) & high, SUPPLY, 0.0)
+        difference = np.full_like(time, 0.038 * (output - self.zero_dbm))
+        columns = []
+        for vector in (rfout, flag, strobe, difference):
+            columns += [time, vector]
+        np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.mark.parametrize("flag_turns, zero", [(2.7, 2.7), (3.1, 2.8), (4.45, 4.6)])
+def test_bench_finds_the_flag_turn(tmp_path, flag_turns, zero):
+    trip, steps = trip_bench.search(StandIn(flag_turns, zero), tmp_path, SUPPLY)
+    assert trip == pytest.approx(flag_turns, abs=0.05)
+    assert steps[0][0] == trip_bench.LOW_DRIVE_DBM and steps[1][0] == trip_bench.HIGH_DRIVE_DBM
+
+
+def test_bench_reads_the_output_power_in_dbm(tmp_path):
+    # An output read 3 dB off moves the found trip by exactly that
+    trip, _ = trip_bench.search(StandIn(3.0, 3.0, output_error_db=3.0), tmp_path, SUPPLY)
+    assert trip == pytest.approx(3.0, abs=0.05)
+    standin = StandIn(3.0, 3.0)
+    standin.drive = -16.0
+    path = tmp_path / "one.dat"
+    standin.write(path)
+    flag, output, difference = trip_bench.read_step(path, SUPPLY)
+    assert output == pytest.approx(float(output_dbm(-16.0)), abs=0.01)
+    assert difference == pytest.approx(0.038 * (float(output_dbm(-16.0)) - 3.0), abs=1e-6)
+    assert flag == int(output >= 3.0)
+
+
+def test_bench_resets_and_reruns_every_read(tmp_path):
+    standin = StandIn(3.0, 3.0)
+    _, steps = trip_bench.search(standin, tmp_path, SUPPLY)
+    assert sum(text == "reset" for text in standin.commands) == len(steps)
+    assert sum(text.startswith("tran") for text in standin.commands) == len(steps)
+
+
+def test_bench_refuses_a_nan_at_a_bracket(tmp_path):
+    with pytest.raises(MeasurementError):
+        trip_bench.search(StandIn(3.0, 3.0, nan_at=trip_bench.HIGH_DRIVE_DBM), tmp_path, SUPPLY)
+
+
+def test_bench_refuses_a_read_that_wrote_nothing(tmp_path):
+    class Silent(StandIn):
+        def write(self, path):
+            pass
+    with pytest.raises(MeasurementError):
+        trip_bench.search(Silent(3.0, 3.0), tmp_path, SUPPLY)
