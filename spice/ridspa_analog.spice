@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------
 * The pre-driver gate (VGP) takes VGD until the bias block has its own mirror.
 xlin   RFIN RFIN_M                                      ridspa_coil l={l_in}
-xdrv   RFIN_M VGD VGD FOOT PDRV DRV VDD VSS             ridspa_driver
+xdrv   RFIN_M VGP VGD FOOT PDRV DRV VDD VSS             ridspa_driver
 xlp    PDRV VDD                                         ridspa_coil l={l_pre}
 xld    DRV VDD                                          ridspa_coil l={l_drv}
 
@@ -34,7 +34,7 @@ xgd    PA_ON GATE VDD VDDPA VSS                         ridspa_gatedrv
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias  PA_ON DET_ON VSW VG1 VG2_UNUSED VGD FOOT IBIAS VDD VDDPA VSS  ridspa_bias
+xbias  PA_ON DET_ON VG1 VGP VGD FOOT IBIAS VDD VSS        ridspa_bias
 
 * ----------------------------------------------------------------------------
 * Self-test path
