@@ -23,16 +23,18 @@ xbdeta det_ona  ctl  vdda 0  sg13g2_buf_4
 xba    pa_ona det_ona vg1a vgpa vgda foota ibiasa vdda 0  ridspa_bias
 xdeta  0 det_ona ibiasa vdeta vrefa vdda 0                ridspa_detector
 xstka  drva vg1a 0 0 mida 0 0                             ridspa_stack
-xdrva  0 vgda foota drva vdda 0                           ridspa_driver
-xlda   drva vdda                                          ridspa_coil l=50p
+xdrva  0 vgpa vgda foota pdrva drva vdda 0               ridspa_driver
+xlpa   pdrva vdda                                         ridspa_coil l=250p
+xlda   drva vdda                                          ridspa_coil l=55p
 
 xbpab  pa_onb   ctl  vddb 0  sg13g2_buf_4
 xbdetb det_onb  ctl  vddb 0  sg13g2_buf_4
 xbb    pa_onb det_onb vg1b vgpb vgdb footb ibiasb vddb 0  ridspa_bias
 xdetb  0 det_onb ibiasb vdetb vrefb vddb 0                ridspa_detector
 xstkb  drvb vg1b 0 0 midb 0 0                             ridspa_stack
-xdrvb  0 vgdb footb drvb vddb 0                           ridspa_driver
-xldb   drvb vddb                                          ridspa_coil l=50p
+xdrvb  0 vgpb vgdb footb pdrvb drvb vddb 0               ridspa_driver
+xlpb   pdrvb vddb                                         ridspa_coil l=250p
+xldb   drvb vddb                                          ridspa_coil l=55p
 
 * ----------------------------------------------------------------------------
 * Loop break

@@ -27,8 +27,9 @@ xbias  pa_on det_on vg1 vgp vgd foot ibias_out vdd 0  ridspa_bias
 vprobe ibias_out ibias 0
 xdet   0 det_on ibias vdet vref vdd 0                 ridspa_detector
 xstk   drv vg1 0 0 mid 0 0                            ridspa_stack
-xdrv   0 vgd foot drv vdd 0                           ridspa_driver
-xld    drv vdd                                        ridspa_coil l=50p
+xdrv   0 vgp vgd foot pdrv drv vdd 0                  ridspa_driver
+xlp    pdrv vdd                                       ridspa_coil l=250p
+xld    drv vdd                                        ridspa_coil l=55p
 
 .options method=gear reltol=1e-4
 .save v(vdd) i(vprobe)
