@@ -11,7 +11,10 @@ import pytest
 
 SIZE = Path(__file__).resolve().parent.parent / "sizing" / "size.py"
 sys.path.insert(0, str(SIZE.parent))
+import design  # noqa: E402
 import size  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "size"
 
 
 def run(*args):
@@ -81,25 +84,83 @@ def test_missing_current_table_is_refused():
 
 
 # ----------------------------------------------------------------------------
+# Design read from the netlists
+# ----------------------------------------------------------------------------
+
+def test_point_is_read_from_the_netlists():
+    point = design.read_design(CASES / "top.spice", CASES, CASES / "extracted.spice")
+    assert point["w1_um"] == pytest.approx(480)
+    assert point["w2_um"] == pytest.approx(320)
+    assert point["c2_wl_um"] == pytest.approx([25, 30])
+    assert point["cc_wl_um"] == pytest.approx([40, 40])
+    assert point["rg1_wl_um"] == pytest.approx([2, 1.5])
+    assert point["divider_bottom_wl_um"] == pytest.approx([2, 30])
+    assert point["w_driver_um"] == pytest.approx(90)
+    assert point["l_feed"] == pytest.approx(95e-12)
+    assert point["l_out"] == pytest.approx(120e-12)
+    assert point["l_drive"] == pytest.approx(60e-12)
+
+
+def test_extracted_wires_map_to_model_nodes():
+    point = design.read_design(CASES / "top.spice", CASES, CASES / "extracted.spice")
+    assert point["wires"] == pytest.approx({"0-MID": 80e-15, "0-G1": 50e-15, "G2-MID": 20e-15})
+
+
+def test_missing_device_is_refused(tmp_path):
+    for name in ("top.spice", "ridspa_driver.spice", "ridspa_g2bias.spice"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    text = (CASES / "ridspa_stack.spice").read_text()
+    (tmp_path / "ridspa_stack.spice").write_text(text.replace("XM2 D G2 MID", "XM2 D G2 OTHER"))
+    with pytest.raises(design.DesignError):
+        design.read_design(tmp_path / "top.spice", tmp_path, tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------------------
 # One good run on the coarse grid
 # ----------------------------------------------------------------------------
 
-def field(text, name):
-    for line in text.splitlines():
-        if line.startswith(name + " "):
-            return float(line[len(name):].split()[0])
-    raise AssertionError(f"{name} not printed")
-
-
-def test_coarse_run_prints_sizes_within_constraints():
+@pytest.fixture(scope="module")
+def coarse():
     done = run("STACK=2", "F0=24.125e9", "GRID=coarse", "PSAT_MIN_DBM=8")
     assert done.returncode == 0, done.stderr
-    out = done.stdout
-    assert field(out, "W1") in (400.0, 550.0)
-    assert field(out, "W2") == pytest.approx(0.64 * field(out, "W1"), abs=1)
-    assert 50 <= field(out, "L_F") <= 500
-    assert field(out, "C2") > 0
-    assert field(out, "Drain peak ff_hot") <= 4.5
-    assert 0.95 <= field(out, "Split ff_hot") <= 1.05
-    assert field(out, "Vdg1 ff_hot") < 2.3
-    assert field(out, "Psat ss_hot") >= 8.0
+    return done.stdout
+
+
+def section(text, title):
+    lines = text.splitlines()
+    start = next(n for n, line in enumerate(lines) if line.startswith(title))
+    end = next((n for n in range(start + 1, len(lines)) if not lines[n].startswith(" ")), len(lines))
+    return lines[start:end]
+
+
+def test_schematic_point_follows_the_netlists(coarse):
+    point = design.read_design()
+    lines = section(coarse, "Schematic point")
+    widths = next(line for line in lines if "W1 / W2" in line).split()
+    assert float(widths[3]) == pytest.approx(point["w1_um"], abs=0.5)
+    assert float(widths[5]) == pytest.approx(point["w2_um"], abs=0.5)
+    feed = next(line for line in lines if line.split()[0] == "L_F")
+    assert float(feed.split()[1]) == pytest.approx(point["l_feed"] * 1e12, abs=0.5)
+
+
+@pytest.mark.parametrize("title", ["Schematic point", "Best swept point"])
+def test_power_balance_closes(coarse, title):
+    lines = section(coarse, title)
+    for start in [n for n, line in enumerate(lines) if "Balance" in line]:
+        items = []
+        for line in lines[start + 1:]:
+            words = line.split()
+            if words[0] == "Sum":
+                total, pdc = float(words[1]), float(words[-1])
+                break
+            items.append(float(words[-1]))
+        assert sum(items) == pytest.approx(total, abs=0.02 * len(items))
+        assert total == pytest.approx(pdc, rel=0.01)
+
+
+def test_swept_point_meets_the_stress_and_psat(coarse):
+    lines = section(coarse, "Best swept point")
+    rows = {line.split()[0]: line.split() for line in lines if line.split()[0] in ("tt", "ss_hot", "ff_hot")}
+    assert float(rows["ss_hot"][1]) >= 8.0
+    assert float(rows["ff_hot"][-1]) < 2.3
+    assert float(rows["ff_hot"][-2]) < 2.3
