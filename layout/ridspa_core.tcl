@@ -261,6 +261,12 @@ set rg1_x [expr {$g1_left + 4.0}]
 set rg1_y [expr {-4.8 - $rg1_l - 0.525}]
 place rppd RG1 $rg1_x $rg1_y w $rg1_w l $rg1_l bar 0 guard 0
 
+# Gate nets named for the benches, which probe G1 and G2
+box [um [expr {$g1_left + 0.1}]] -4.9 [um [expr {$g1_left + 0.9}]] -4.1
+label G1 c m1
+box [um [expr {$x_iso - 2.9}]] [um [expr {$g2_bar + 0.2}]] [um [expr {$x_iso - 1.1}]] [um [expr {$g2_bar + 1.8}]]
+label G2 c m3
+
 # Ports
 pin VSS  m2 [expr {$w1 - 4.0}] -3.0 $w1 -1.0
 pin MID  m2 [expr {$w1 - 4.0}] $mid_bottom $w1 $mid_top
