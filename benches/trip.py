@@ -23,6 +23,11 @@ CLOCK_EDGE_AT = 2.4e-9
 STOP_AT = 4.4e-9
 BRACKET_STOP_AT = 3.6e-9
 PROBE_STOP_AT = 2.6e-9
+
+# The brackets lie dB away from the turn, so their reads take the coarser step,
+# which reads the output about 0.2 dB low.
+FINE_STEP = "1p"
+COARSE_STEP = "2p"
 LOW_DRIVE_DBM = -25.0
 HIGH_DRIVE_DBM = 0.0
 
@@ -107,18 +112,18 @@ def search(session, folder, supply):
     """Trip point of one sample, each read a fresh transient in one session."""
     step_file = folder / "trip_step.dat"
 
-    def transient(drive_dbm, stop):
+    def transient(drive_dbm, stop, step=FINE_STEP):
         # A read whose wrdata never ran must not see the read before it
         step_file.unlink(missing_ok=True)
         session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
         session.command("reset")
-        session.command(f"tran 0.5p {stop} 0 1p")
+        session.command(f"tran 0.5p {stop} 0 {step}")
         session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref) "
                         f"v(xdut.xcmp.od)-v(xdut.xcmp.or)")
 
-    def flagged(stop):
+    def flagged(stop, step=FINE_STEP):
         def evaluate(drive_dbm):
-            transient(drive_dbm, stop)
+            transient(drive_dbm, stop, step)
             flag, output_dbm, difference = read_step(step_file, supply)
             print(f"read:  drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, "
                   f"VDET - VREF {1e3 * difference:8.2f} mV, flag {flag}")
@@ -133,7 +138,7 @@ def search(session, folder, supply):
         return output_dbm, difference
 
     return find_trip(flagged(STOP_AT), LOW_DRIVE_DBM, HIGH_DRIVE_DBM,
-                     probe=probe, bracket=flagged(BRACKET_STOP_AT))
+                     probe=probe, bracket=flagged(BRACKET_STOP_AT, COARSE_STEP))
 
 
 def main():
