@@ -13,7 +13,7 @@ set m2_fingers      175
 set iso_l           92.1     ;# isolbox (nBuLay) of M2
 set iso_w           6.0
 set cc_side         44.72    ;# Cc, DRV to G1
-set c2_side         31.62    ;# C2, G2 to VSS
+set c2_side         38.73    ;# C2, G2 to VSS
 set c0_side         25.8     ;# C0, D to OUT
 set rg1_w           2.0
 set rg1_l           1.3
@@ -260,6 +260,12 @@ rect m5 $top -9.5 [expr {$top + 0.8}] -4.1
 set rg1_x [expr {$g1_left + 4.0}]
 set rg1_y [expr {-4.8 - $rg1_l - 0.525}]
 place rppd RG1 $rg1_x $rg1_y w $rg1_w l $rg1_l bar 0 guard 0
+
+# Gate nets named for the benches, which probe G1 and G2
+box [um [expr {$g1_left + 0.1}]] -4.9 [um [expr {$g1_left + 0.9}]] -4.1
+label G1 c m1
+box [um [expr {$x_iso - 2.9}]] [um [expr {$g2_bar + 0.2}]] [um [expr {$x_iso - 1.1}]] [um [expr {$g2_bar + 1.8}]]
+label G2 c m3
 
 # Ports
 pin VSS  m2 [expr {$w1 - 4.0}] -3.0 $w1 -1.0

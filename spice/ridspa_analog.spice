@@ -6,12 +6,14 @@
 .include ridspa_coil.spice
 
 .subckt ridspa_analog RFIN RFOUT VDDPA VDD VSS PA_ON DET_ON STROBE FLAG
-+ l_in=600p l_pre=250p l_drv=55p l_feed=80p l_out=150p
++ l_in=600p l_pre=250p l_drv=45p l_feed=80p l_out=150p
 
 * ----------------------------------------------------------------------------
 * Input match, pre-driver, driver and their coils
 * ----------------------------------------------------------------------------
 * The pre-driver gate (VGP) takes VGD until the bias block has its own mirror.
+* L_D 45 pH retunes the interstage to the extracted G1 load (about 125 fF more
+* than the schematic); 55 pH left 1 dB of Psat at ss_hot.
 xlin   RFIN RFIN_M                                      ridspa_coil l={l_in}
 xdrv   RFIN_M VGD VGD FOOT PDRV DRV VDD VSS             ridspa_driver
 xlp    PDRV VDD                                         ridspa_coil l={l_pre}

@@ -26,12 +26,12 @@ C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=RGP w=2e-6 l=2.06e-6 model=rppd body=VS
 C {lab_pin.sym} 200 270 0 0 {name=l5 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 200 330 0 0 {name=l6 sig_type=std_logic lab=GP}
 T {RGP 300 ohm: sets the matched gate swing near 0.6 V peak and damps the input} 230 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MP l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MP l=0.13u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l7 sig_type=std_logic lab=PDRV}
 C {lab_pin.sym} 480 100 0 0 {name=l8 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 520 130 0 1 {name=l9 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 520 100 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {MP 30u: 45 fF of gate, small enough for the L-section; about 5 mA at VGD} 560 110 0 0 0.2 0.2 {}
+T {MP 36u: 54 fF of gate, still inside the L-section; 30u gave 0.1 dB less at ss_hot on the extracted core} 560 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MFP l=0.2u w=100u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l11 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 480 400 0 0 {name=l12 sig_type=std_logic lab=FOOT}

@@ -39,10 +39,10 @@ C {lab_pin.sym} 1100 -260 0 0 {name=l15 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1100 -200 0 0 {name=l16 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1100 -140 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {Isolated p-well 92u x 6u around M2: about 0.33 pF from MID to D} 1130 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=31.62e-6 l=31.62e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=38.73e-6 l=38.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l18 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 400 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {C2 1.5 pF: holds G2 within 0.2 V of VG2 at f0 so M2 keeps its on-phase drive; 0.96 pF cost 0.6 dB at ss_hot} 430 -220 0 0 0.2 0.2 {}
+T {C2 2.25 pF: holds G2 near VG2 at f0 against the extracted 45 fF from MID and 24 fF from D; 1.5 pF gave 0.2 dB less at ss_hot} 430 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RG2 w=2e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l20 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 400 -370 0 0 {name=l21 sig_type=std_logic lab=G2}

@@ -21,3 +21,20 @@ The earlier schematic carried 20 fF on MID and D and none between them.
 ## 3. Runs
 
 With the estimate the psat bench gave 9.99 dBm at ss_hot (signoff sim psat, final cells). A copy of that ss_hot deck with every value above doubled (160, 60, 60, 40 and 30 fF) gave 9.62 dBm, PAE 17.2 % and a split of 1.40. Twice the estimate therefore costs about 0.4 dB at ss_hot, which holds the 9 dBm row but not the 9.8 dBm margin. On the first build of this chain the same doubling moved 9.89 dBm to 9.46 dBm.
+
+## 4. Extraction
+
+The drawn stack (Magic, capacitance only, build/layout/ridspa_stack.extracted.spice) replaced the estimates in section 2, and the schematic no longer carries them. The table compares the two. The extraction puts far more on G1 than the gate bus estimate, and it couples G2 to MID and D through the riser and the bar over the isolated well.
+
+| Net pair | Estimate | Extracted | Origin in the drawing |
+|---|---|---|---|
+| G1 to VSS | 20 fF | 99.0 fF | join bar and spines of G1 over the VSS bus, Cc bottom plate |
+| G1 to MID | none | 24.8 fF | gate bars of M1 beside the MID strap |
+| MID to VSS | 80 fF | 86.6 fF | MID bus and M1 drain stripes |
+| MID to D | 30 fF | 64.7 fF | M2 source and drain stripes, MID bus under the D bus |
+| G2 to MID | none | 45.0 fF | gate bars of M2 between its source stripes |
+| G2 to D | none | 23.9 fF | G2 bar beside the D bus |
+| G2 to VSS | 15 fF | 19.5 fF | metal3 risers and bar |
+| D to VSS | 30 fF | 17.2 fF | D bus and the stack to C0 |
+
+On the extracted core with the cells of section 3 the psat bench gave 8.99 dBm at ss_hot and 11.85 dBm at tt, against 9.99 dBm at ss_hot with the estimates. The G1 load detuned the interstage, and the retune is described in "RF chain: retune on the extracted core".
