@@ -31,7 +31,7 @@ rload  rfout  0  50
 * Tester inputs through kit cells: reset released, TEST low, CLK running,
 * EN for a first burst, a gap and the measured burst
 * ----------------------------------------------------------------------------
-ven    en_in   0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 27n 0 27.05n {vdd})
+ven    en_in   0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 23n 0 23.05n {vdd})
 vclk   clk_in  0  pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
 vrst   rst_in  0  pwl(0 0 1n 0 1.05n {vdd})
 xben   en       en_in    vlogic 0  sg13g2_buf_4
@@ -49,10 +49,12 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 .ic v(xdut.vsw)=0 v(xdut.xstk.g2)=0 v(xdut.vg2)=0
 
 .options method=trap reltol=1e-4
+* The wake-up is a ratio of the envelope to its own settled level, so the
+* 2 ps step, which reads both about 0.2 dB low, leaves it as it is.
 .save v(rfout) v(en)
 
 .control
-tran 0.5p 42n 0 1p
+tran 0.5p 38n 0 2p
 wrdata wakeup.dat v(rfout) v(en)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -69,11 +69,11 @@ def test_psat_refuses_a_drive_off_by_3_db(run_folder, capsys, error_db):
 # Wake-up
 # -----------------------------------------------------------------------------
 
-FIRST_ON, FIRST_OFF, SECOND_ON, STOP = 2e-9, 17e-9, 27e-9, 42e-9
+FIRST_ON, FIRST_OFF, SECOND_ON, STOP = 2e-9, 17e-9, 23e-9, 38e-9
 
 
 def wakeup_record(folder, first_tau, second_tau, droop_per_ns=0.0):
-    time = np.linspace(0, STOP, 420001)
+    time = np.linspace(0, STOP, 380001)
     enable = np.where(((time > FIRST_ON) & (time < FIRST_OFF)) | (time > SECOND_ON), 1.2, 0.0)
     first = 1 - np.exp(-(time - FIRST_ON) / first_tau)
     second = (1 - np.exp(-(time - SECOND_ON) / second_tau)) * (1 - droop_per_ns * 1e9 * (time - SECOND_ON))
