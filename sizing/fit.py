@@ -81,6 +81,7 @@ def corner_header(corner):
         f".lib {models / 'cornerMOShv.lib'} {spec['mos']}\n"
         f".lib {models / 'cornerRES.lib'} {spec['res']}\n"
         f".lib {models / 'cornerCAP.lib'} {spec['cap']}\n"
+        f".lib {models / 'cornerHBT.lib'} {spec['cap'].replace('cap_', 'hbt_')}\n"
         f".lib {models / 'cornerDIO.lib'} dio_{spec['mos'][4:]}\n"
         f".temp {spec['temp']}\n"
         f".param vdd={spec['vdd']} vddpa={spec['vddpa']}\n"

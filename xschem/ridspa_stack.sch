@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ridspa_stack.sch   two-device Class-E-like switch stack} 0 -800 0 0 0.4 0.4 {}
-T {make size STACK=2 F0=24.125e9 printed W1 350u, W2 350u, L_F 80 pH, C2 963 fF. With equal widths the chain transient at tt
-put the split at 1.40, so W1 was widened as noted beside it. The isolbox is drawn for W2 (2 um fingers at 0.51 um pitch).} 0 -750 0 0 0.25 0.25 {}
+T {make size STACK=2 F0=24.125e9 reads this point (W1 550u, W2 350u, L_F 80 pH, C2 2256 fF, L0 150 pH) and gives 12.05 dBm and 18.1 % PAE at tt, 10.42 dBm at ss_hot;
+its best swept point is W1 700u, W2 448u, L_F 60 pH, C2 2672 fF, L0 53 pH. The isolbox is drawn for W2 (2 um fingers at 0.51 um pitch).} 0 -750 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -600 0 0 {name=p1 lab=DRV}
 C {ipin.sym} 0 -560 0 0 {name=p2 lab=VG1}
 C {ipin.sym} 0 -520 0 0 {name=p3 lab=VG2}
@@ -27,13 +27,13 @@ C {lab_pin.sym} 720 70 0 1 {name=l7 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 680 100 0 0 {name=l8 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 720 130 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 100 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {M1 550u (make size: 350u): the wider bottom device holds MID near half the drain peak; Ron 1.8 ohm at tt} 760 110 0 0 0.2 0.2 {}
+T {M1 550u (make size best swept point: 700u): the wider bottom device holds MID near half the drain peak; Ron 1.8 ohm at tt} 760 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -200 0 0 {name=M2 l=0.13u w=350u ng=175 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l11 sig_type=std_logic lab=D}
 C {lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 720 -170 0 1 {name=l13 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 720 -200 0 1 {name=l14 sig_type=std_logic lab=MID}
-T {M2 350u as make size gave: Ron 2.9 ohm with G2 near 1.0 V in the on phase at tt; body on MID in the isolated well} 760 -190 0 0 0.2 0.2 {}
+T {M2 350u (make size best swept point: 448u): Ron 2.9 ohm with G2 near 1.0 V in the on phase at tt; body on MID in the isolated well} 760 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1100 -200 0 0 {name=D1 model=isolbox l=92.1u w=6u spiceprefix=X}
 C {lab_pin.sym} 1100 -260 0 0 {name=l15 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1100 -200 0 0 {name=l16 sig_type=std_logic lab=D}

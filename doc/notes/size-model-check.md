@@ -27,25 +27,25 @@ Each balance line in the printout is taken from the settled period. The driver c
 
 ## 4. Comparison with the psat bench
 
-The bench runs were `signoff sim signoff/ridspa.toml psat --corner tt -j 1` and `--corner ss_hot` in this worktree. They simulate the drawn stack from its extraction (build/layout/ridspa_stack.extracted.spice, with isolbox) and the other leaves from their schematics. The model ran `make size STACK=2 F0=24.125e9` on the same netlists. The table gives the model value, the bench value and the difference.
+The bench runs were `signoff sim signoff/ridspa.toml psat --corner tt -j 1` and `--corner ss_hot` on the present design (L_D 45 pH, pre-driver 36 um, C2 2.25 pF, the referenced bias). They simulate the drawn core from its extraction and the other leaves from their schematics. The model ran `make size STACK=2 F0=24.125e9` after `make fit` on the same netlists. The table gives the model value, the bench value and the difference.
 
 | Corner | Figure | make size | psat bench | Difference |
 |---|---|---|---|---|
-| tt | Psat (dBm) | 12.08 | 11.85 | +0.23 dB |
-| tt | PAE (%) | 17.3 | 18.63 | -1.3 points |
-| tt | PDC VDDPA (mW) | 46.2 | 41.57 | +11 % |
-| tt | PDC VDD (mW) | 41.3 | 35.19 | +17 % |
-| tt | Split | 1.25 | 1.348 | -0.10 |
-| ss_hot | Psat (dBm) | 9.93 | 8.99 | +0.94 dB |
-| ss_hot | PAE (%) | 17.6 | 14.94 | +2.7 points |
-| ss_hot | PDC VDDPA (mW) | 28.1 | 26.66 | +5 % |
-| ss_hot | PDC VDD (mW) | 22.3 | 19.75 | +13 % |
-| ss_hot | Split | 1.51 | 1.449 | +0.06 |
+| tt | Psat (dBm) | 12.05 | 12.28 | -0.23 dB |
+| tt | PAE (%) | 18.1 | 21.41 | -3.3 points |
+| tt | PDC VDDPA (mW) | 44.9 | 41.29 | +9 % |
+| tt | PDC VDD (mW) | 38.3 | 33.01 | +16 % |
+| tt | Split | 1.29 | 1.298 | -0.01 |
+| ss_hot | Psat (dBm) | 10.42 | 10.56 | -0.14 dB |
+| ss_hot | PAE (%) | 17.6 | 19.09 | -1.5 points |
+| ss_hot | PDC VDDPA (mW) | 31.5 | 31.36 | +0.4 % |
+| ss_hot | PDC VDD (mW) | 25.3 | 23.09 | +10 % |
+| ss_hot | Split | 1.50 | 1.482 | +0.02 |
 
-The tt figures are within 0.5 dB and 2 points. The ss_hot figures are not. The Norton source is taken with DRV held at VDD, so it keeps its full current while DRV swings, and at ss_hot (VDD 1.08 V) the real driver leaves saturation for part of the period. The same cause puts the VDD power 13 to 17 % high.
+Psat agrees within 0.5 dB at both corners, and PAE within 2 points at ss_hot. PAE at tt is 3.3 points low, outside the 2 points wanted, because the Norton source is taken with DRV held at VDD and the model books the VDD power of that held run, 16 % above the bench's. The earlier run of this comparison, on the design before the retune for the extracted core, had tt within both tolerances and ss_hot 0.94 dB and 2.7 points high.
 
 ## 5. Failed attempts
 
 A Norton source with the output admittance fitted from a second run with DRV on 20 ohm to VDD (about 50 ohm and 260 fF at tt, 81 ohm and 209 fF at ss_hot) put Psat 1.17 dB low at tt and 1.40 dB low at ss_hot, and PAE 4.1 and 4.4 points low. The VDD power fitted linearly against the DRV swing from the same two runs matched the bench within 2 % (35.2 against 35.19 mW at tt, 20.1 against 19.75 mW at ss_hot). The 20 ohm run sees a DRV swing far from the one in the chain, so the linear admittance overstates the loss.
 
-The fitted capacitance alone (no conductance) put Psat 0.87 dB low at tt and 0.69 dB low at ss_hot. The plain source with the VDD power extrapolated to the model's larger DRV swing put VDD at 22.2 mW at tt against 35.19 mW. The plain source with the held-drain VDD power is kept (section 4). A Norton source fitted with DRV on the L_D, Cc and G1 network of the drawn point is the next step.
+The fitted capacitance alone (no conductance) put Psat 0.87 dB low at tt and 0.69 dB low at ss_hot. The plain source with the VDD power extrapolated to the model's larger DRV swing put VDD at 22.2 mW at tt against 35.19 mW. The plain source with the held-drain VDD power is kept (section 4). On the present design the same extrapolation gave 22.0 mW of VDD power against 33.01 mW on the bench at tt, and PAE of 22.5 % against 21.41 %, an agreement that comes only from two errors cancelling, so it was not kept either. A Norton source fitted with DRV on the L_D, Cc and G1 network of the drawn point is the next step.
