@@ -28,10 +28,10 @@ rload  rfout  0  50
 
 * ----------------------------------------------------------------------------
 * Tester inputs through kit cells: a self-test at 100 MHz, then a second one
-* whose clock stops for 40 ns after the PA wakes, for a settled reading
+* whose clock stops for 26 ns after the PA wakes, for a settled reading
 * ----------------------------------------------------------------------------
 vclk   clk_in  0  pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-vhold  run_in  0  pwl(0 {vdd} 93n {vdd} 93.05n 0 129n 0 129.05n {vdd})
+vhold  run_in  0  pwl(0 {vdd} 93n {vdd} 93.05n 0 119n 0 119.05n {vdd})
 * Reset is asserted after time zero, because d_cosim sets every input to 0
 * before the Verilog processes wait, so a reset held from time zero is missed.
 vrst   rst_in  0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
@@ -77,7 +77,7 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 .save v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet) v(xdut.vref)
 
 .control
-tran 1p 145n 0 2p
+tran 1p 135n 0 2p
 wrdata chain.dat v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet)-v(xdut.vref)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -31,7 +31,7 @@ rload  rfout  0  50
 * Tester inputs through kit cells: a first burst, a gap, and a full-drive
 * burst with both edges, EN through the sequencer
 * ----------------------------------------------------------------------------
-ven    en_in   0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 27n 0 27.05n {vdd} 42n {vdd} 42.05n 0)
+ven    en_in   0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 23n 0 23.05n {vdd} 38n {vdd} 38.05n 0)
 vclk   clk_in  0  pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
 vrst   rst_in  0  pwl(0 0 1n 0 1.05n {vdd})
 xben   en       en_in    vlogic 0  sg13g2_buf_4
@@ -53,7 +53,7 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 + v(xdut.drv) v(xdut.xdrv.gm) v(xdut.xdrv.sf) v(xdut.pdrv) v(xdut.xdrv.gp) v(xdut.xdrv.sp)
 
 .control
-tran 0.5p 46.5n 0 1p
+tran 0.5p 42.5n 0 1p
 wrdata stress.dat v(xdut.d) v(xdut.mid) v(xdut.xstk.g1) v(xdut.xstk.g2) v(en)
 + v(xdut.drv) v(xdut.xdrv.gm) v(xdut.xdrv.sf) v(xdut.pdrv) v(xdut.xdrv.gp) v(xdut.xdrv.sp)
 shell sh $ROOT/benches/cpu_time.sh

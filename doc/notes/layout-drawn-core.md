@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-layout/ridspa_core.tcl draws ridspa_stack and ridspa_switch with the kit's Magic device generators and writes their GDS. Every size sits at the top of the script. M1 is one row of 2 um fingers with M2 centred above it in its isolated p-well, and MID is one metal2 plate between them. M1's sources go down to the VSS bus and M2's drains go up to the D bus, which also ties the isolbox ring. Both gates are fed from spines at both ends of their rows. The switch is seven rows of 100 fingers of 10 um, with VDDPA and VSW buses between the rows, metal3 straps across them and the gate spines joined under the array. layout/finish_gds.py adds EXTBlock over the rppd bodies and the diode marker and isolbox text that the kit's KLayout deck needs. layout/extract_stack.py writes the stack's netlist from Magic's extraction with cthresh 0 and the isolbox that the kit's KLayout LVS deck extracts, whose l and w come from the extracted area and perimeter.
+layout/ridspa_core.tcl draws ridspa_stack and ridspa_switch with the kit's Magic device generators and writes their GDS. Every size sits at the top of the script. M1 is one row of 2 um fingers with M2 centred above it in its isolated p-well, and MID is one metal2 plate between them. M1's sources go down to the VSS bus and M2's drains go up to the D bus, which also ties the isolbox ring. Both gates are fed from spines at both ends of their rows. The switch is seven rows of 100 fingers of 10 um, with VDDPA and VSW buses between the rows, metal3 straps across them and the gate spines joined under the array. layout/finish_gds.py adds EXTBlock over the rppd bodies and the diode marker and isolbox text that the kit's KLayout deck needs. layout/extract_core.py writes each cell's netlist from Magic's extraction with cthresh 0, with the fingers of each transistor joined into one multi-finger device, and for the stack with the isolbox that the kit's KLayout LVS deck extracts, whose l and w come from the extracted area and perimeter.
 
 ## 2. Failed attempts
 
@@ -21,3 +21,5 @@ layout/ridspa_core.tcl draws ridspa_stack and ridspa_switch with the kit's Magic
 | Layout fault with the switch rows strapped alike | LVS passed | swapping source and drain of a row leaves the same transistor between VDDPA and VSW | the fault puts the switch's n-well taps under the VSW buses, and LVS fails on the pMOS bodies |
 | G1 fed from Cc at the centre by a metal3 bus along the lower gate bar of M1, tapped every fourth stripe, with the metal1 join bar under the VSS bus removed | G1 to VSS rose from 99 to 120 fF in the extracted stack | the bus lies across the 138 metal2 source stripes, and their sidewalls under metal3 add about 8 fF to the bus's own fringe | not used |
 | The same bus on metal4, 0.5 um wide, tapped every eighth stripe | G1 to VSS 101 fF and G1 to MID 27 fF against 99 and 25 fF, Psat 8.93 against 8.99 dBm (psat bench, ss_hot, extracted stack), DRC clean and make lvs-stack matched | a bus along a 140 um row costs as much fringe as the join bar that it replaces, and the cost falls on G1 | not used. The drawing keeps the gate spines at both ends. A lower G1 load needs shorter rows, not a longer bus |
+| Magic's devices as written, one device a finger | Psat 5.0 dBm at ss_hot in the stack's own configuration, against 9.6 dBm with the schematic's stack and no wire loads | Magic writes 275 single-finger devices with their own areas, and the kit's PSP model gives such a set about a third more gate capacitance than the multi-finger device it models (0.901 against 0.683 pF of Cgg for M1 at tt, 0.7 V, an .ac run of both forms) | the extraction joins the fingers of each device into one with ng, as the kit's own LVS extraction does; Psat 8.99 dBm at ss_hot on the same RF path, 10.56 dBm after the retune for the extracted loads |
+
