@@ -29,4 +29,4 @@ build/rtl/ridspa_selftest.spice: $(RTL) rtl/ridspa_selftest_synth.tcl
 	yosys -q -l build/rtl/synth.log -c rtl/ridspa_selftest_synth.tcl
 
 rtl-test: build/rtl/ridspa_selftest_tb.vvp
-	vvp -n $<
+	python3 benches/cpu_child.py vvp -n $<
