@@ -15,7 +15,7 @@ T {MA, MB 2u/4u: 0.24 to 0.30 uA each, moderate inversion, 0.28 V left at ss_col
 T {Q1 one unit, Q2 eight units: 54 mV of PTAT across R0 at 27 C} -1340 -560 0 0 0.12 0.12 {}
 T {R0 0.46 Mohm, R1 5.1 Mohm at tt: R1/R0 11 for a flat I R1} -1340 -280 0 0 0.12 0.12 {}
 T {R1A, R1B: I = VBG / R1, so IBIAS ROFF is a ratio of rppd} -1340 -140 0 0 0.12 0.12 {}
-T {CPG 20 pF to VDD: holds PG within 4 mV when the mirrors switch} -1340 140 0 0 0.12 0.12 {}
+T {CPG 20 pF to VDD: with MCP and MCI, PG moves under 1.5 mV when the mirrors switch} -1340 140 0 0 0.12 0.12 {}
 T {Amplifier and start-up} -1060 -900 0 0 0.25 0.25 {}
 T {MAB: a quarter of the core current biases the amplifier} -940 -840 0 0 0.12 0.12 {}
 T {MAT twice MAN: 150 to 185 nA of tail, the slew of PG after start-up} -940 -560 0 0 0.12 0.12 {}
@@ -30,6 +30,7 @@ T {M14 140u/0.5u: 83 to 120 uA. L 0.5u keeps the channel charge small} -540 -840
 T {M15: cascode switch, gate PA_OFF, L 0.2u for low leakage} -540 -700 0 0 0.12 0.12 {}
 T {M16 one 2u finger like M1: 0.695 V at tt} -540 -560 0 0 0.12 0.12 {}
 T {M17: off-state pull-down} -540 -420 0 0 0.12 0.12 {}
+T {MCP 110u/0.5u on PA_ON: returns the charge that the PA mirrors take from PG at switch-on} -540 -340 0 0 0.12 0.12 {}
 T {RB1 30 ohm, M41, M42: VG1 precharge until FOOT rises} -540 -280 0 0 0.12 0.12 {}
 T {VGD and VGP mirrors} -260 -900 0 0 0.25 0.25 {}
 T {M18 230u/0.5u: 124 to 192 uA} -140 -840 0 0 0.12 0.12 {}
@@ -45,6 +46,7 @@ T {MPD: holds SENSE_D high while PA_ON is low} 260 -420 0 0 0.12 0.12 {}
 T {Test current} 540 -900 0 0 0.25 0.25 {}
 T {M22 156u/4u, the core device shape: 17 to 21 uA, 0.21 V across ROFF} 660 -840 0 0 0.12 0.12 {}
 T {M23: cascode switch, gate DET_OFF alone} 660 -700 0 0 0.12 0.12 {}
+T {MCI 60u/4u on DET_ON: returns the channel charge that M22 takes from PG at switch-on} 660 -560 0 0 0.12 0.12 {}
 T {Footer enable} 940 -900 0 0 0.25 0.25 {}
 T {M34 22u: replica 0.93 to 0.97 of VG1} 1060 -840 0 0 0.12 0.12 {}
 T {M36, MREPLICA, MSENSE: 0.5u fingers, 13 to 19 uA} 1060 -560 0 0 0.12 0.12 {}
@@ -167,6 +169,11 @@ C {lab_pin.sym} -580 -690 0 1 {name=p83 sig_type=std_logic lab=VG1_SOURCE}
 C {lab_pin.sym} -620 -660 0 0 {name=p84 sig_type=std_logic lab=PA_OFF}
 C {lab_pin.sym} -580 -630 0 1 {name=p85 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} -580 -660 0 1 {name=p86 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -640 0 0 {name=MCP w=110u l=0.5u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 -670 0 1 {name=p262 sig_type=std_logic lab=PA_ON}
+C {lab_pin.sym} -380 -640 0 0 {name=p263 sig_type=std_logic lab=PG}
+C {lab_pin.sym} -340 -610 0 1 {name=p264 sig_type=std_logic lab=PA_ON}
+C {lab_pin.sym} -340 -640 0 1 {name=p265 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -520 0 0 {name=M16 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -550 0 1 {name=p87 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} -620 -520 0 0 {name=p88 sig_type=std_logic lab=VG1}
@@ -296,6 +303,11 @@ C {lab_pin.sym} 620 -690 0 1 {name=p185 sig_type=std_logic lab=IBIAS_SOURCE}
 C {lab_pin.sym} 580 -660 0 0 {name=p186 sig_type=std_logic lab=DET_OFF}
 C {lab_pin.sym} 620 -630 0 1 {name=p187 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 620 -660 0 1 {name=p188 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -640 0 0 {name=MCI w=60u l=4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -670 0 1 {name=p266 sig_type=std_logic lab=DET_ON}
+C {lab_pin.sym} 820 -640 0 0 {name=p267 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 860 -610 0 1 {name=p268 sig_type=std_logic lab=DET_ON}
+C {lab_pin.sym} 860 -640 0 1 {name=p269 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M34 w=22u l=0.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 1 {name=p189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -800 0 0 {name=p190 sig_type=std_logic lab=PG}
