@@ -22,13 +22,14 @@ WINDOW_PERIODS = 12
 CLOCK_EDGE_AT = 2.4e-9
 STOP_AT = 4.4e-9
 BRACKET_STOP_AT = 3.6e-9
-PROBE_STOP_AT = 2.6e-9
+HOLD_AT = 9.0e-9
+PROBE_STOP_AT = 2.45e-9
 
 # The brackets lie dB away from the turn, so their reads take the coarser step,
 # which reads the output about 0.2 dB low.
 FINE_STEP = "1p"
 COARSE_STEP = "2p"
-LOW_DRIVE_DBM = -25.0
+LOW_DRIVE_DBM = -30.0
 HIGH_DRIVE_DBM = 0.0
 
 DECK = """* RIDSPA trip: PA driving RFOUT, detector and comparator
@@ -77,6 +78,10 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 """
 
 
+class Undecided(MeasurementError):
+    """The comparator had not decided by the end of the record."""
+
+
 def read_step(path, supply):
     """Flag, settled output in dBm and VDET - VREF ahead of the strobe, from one read."""
     time, vectors = read_wrdata(path, ["rfout", "flag", "strobe", "difference", "decision"])
@@ -85,7 +90,7 @@ def read_step(path, supply):
     # The output latch holds its last state until the StrongARM decides, so
     # an undecided read would pass for a high flag
     if abs(vectors["decision"][-1]) < 0.8 * supply:
-        raise MeasurementError(f"the comparator has not decided by the end of the read "
+        raise Undecided(f"the comparator has not decided by the end of the read "
                                f"({vectors['decision'][-1]:.3f} V across its outputs)")
     flag_level = vectors["flag"][-1]
     if 0.2 * supply < flag_level < 0.8 * supply:
@@ -112,19 +117,36 @@ def search(session, folder, supply):
     """Trip point of one sample, each read a fresh transient in one session."""
     step_file = folder / "trip_step.dat"
 
-    def transient(drive_dbm, stop, step=FINE_STEP):
+    def transient(drive_dbm, stop, step=FINE_STEP, hold=None):
         # A read whose wrdata never ran must not see the read before it
         step_file.unlink(missing_ok=True)
+        session.command("delete all")
         session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
         session.command("reset")
-        session.command(f"tran 0.5p {stop} 0 {step}")
+        if hold is None:
+            session.command(f"tran 0.5p {stop} 0 {step}")
+        else:
+            session.command(f"stop when time > {stop}")
+            session.command(f"tran 0.5p {hold} 0 {step}")
         session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref) "
                         f"v(xdut.xcmp.od)-v(xdut.xcmp.or)")
 
-    def flagged(stop, step=FINE_STEP):
+    def flagged(stop, step=FINE_STEP, hold=None):
         def evaluate(drive_dbm):
-            transient(drive_dbm, stop, step)
-            flag, output_dbm, difference = read_step(step_file, supply)
+            transient(drive_dbm, stop, step, hold)
+            try:
+                flag, output_dbm, difference = read_step(step_file, supply)
+            except Undecided:
+                # Near the turn the latch regenerates slowly, so the same
+                # transient runs on towards the sequencer's own sampling edge
+                if hold is None:
+                    raise
+                step_file.unlink()
+                session.command("delete all")
+                session.command("resume")
+                session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref) "
+                                f"v(xdut.xcmp.od)-v(xdut.xcmp.or)")
+                flag, output_dbm, difference = read_step(step_file, supply)
             print(f"read:  drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, "
                   f"VDET - VREF {1e3 * difference:8.2f} mV, flag {flag}")
             return flag, output_dbm, difference
@@ -137,8 +159,8 @@ def search(session, folder, supply):
               f"VDET - VREF {1e3 * difference:8.2f} mV")
         return output_dbm, difference
 
-    return find_trip(flagged(STOP_AT), LOW_DRIVE_DBM, HIGH_DRIVE_DBM,
-                     probe=probe, bracket=flagged(BRACKET_STOP_AT, COARSE_STEP))
+    return find_trip(flagged(STOP_AT, hold=HOLD_AT), LOW_DRIVE_DBM, HIGH_DRIVE_DBM,
+                     probe=probe, bracket=flagged(BRACKET_STOP_AT, COARSE_STEP, HOLD_AT))
 
 
 def main():

@@ -33,6 +33,8 @@ class StandIn:
         self.nan_at = nan_at
         self.drive = None
         self.stop = trip_bench.STOP_AT
+        self.end = trip_bench.STOP_AT
+        self.breakpoint = None
         self.commands = []
 
     def command(self, text):
@@ -40,9 +42,17 @@ class StandIn:
         match = re.match(r"alterparam pin_dbm=(\S+)", text)
         if match:
             self.drive = float(match.group(1))
+        match = re.match(r"stop when time > (\S+)", text)
+        if match:
+            self.breakpoint = float(match.group(1))
+        if text == "delete all":
+            self.breakpoint = None
         match = re.match(r"tran \S+ (\S+)", text)
         if match:
-            self.stop = float(match.group(1))
+            self.end = float(match.group(1))
+            self.stop = self.breakpoint or self.end
+        if text == "resume":
+            self.stop = self.end
         if text.startswith("wrdata"):
             self.write(Path(text.split()[1]))
         return []
@@ -116,3 +126,19 @@ def test_bench_refuses_an_undecided_comparator(tmp_path):
             np.savetxt(path, data)
     with pytest.raises(MeasurementError, match="not decided"):
         trip_bench.search(Undecided(3.0, 3.0), tmp_path, SUPPLY)
+
+
+def test_bench_runs_a_slow_decision_on(tmp_path):
+    class Slow(StandIn):
+        """Reads within 0.3 dB of the turn decide only 6 ns into the record."""
+
+        def write(self, path):
+            super().write(path)
+            if abs(float(output_dbm(self.drive)) - self.flag_turns_dbm) < 0.3:
+                data = np.loadtxt(path)
+                data[data[:, 0] < 6e-9, 9] = 0.0
+                np.savetxt(path, data)
+    standin = Slow(3.0, 3.0)
+    trip, _ = trip_bench.search(standin, tmp_path, SUPPLY)
+    assert trip == pytest.approx(3.0, abs=0.05)
+    assert "resume" in standin.commands
