@@ -117,35 +117,27 @@ def search(session, folder, supply):
     """Trip point of one sample, each read a fresh transient in one session."""
     step_file = folder / "trip_step.dat"
 
-    def transient(drive_dbm, stop, step=FINE_STEP, hold=None):
+    def transient(drive_dbm, stop, step=FINE_STEP):
         # A read whose wrdata never ran must not see the read before it
         step_file.unlink(missing_ok=True)
-        session.command("delete all")
         session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
         session.command("reset")
-        if hold is None:
-            session.command(f"tran 0.5p {stop} 0 {step}")
-        else:
-            session.command(f"stop when time > {stop}")
-            session.command(f"tran 0.5p {hold} 0 {step}")
+        session.command(f"tran 0.5p {stop} 0 {step}")
         session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref) "
                         f"v(xdut.xcmp.od)-v(xdut.xcmp.or)")
 
     def flagged(stop, step=FINE_STEP, hold=None):
         def evaluate(drive_dbm):
-            transient(drive_dbm, stop, step, hold)
+            transient(drive_dbm, stop, step)
             try:
                 flag, output_dbm, difference = read_step(step_file, supply)
             except Undecided:
-                # Near the turn the latch regenerates slowly, so the same
-                # transient runs on towards the sequencer's own sampling edge
+                # Near the turn the latch regenerates slowly, so the read is
+                # run again, from the start, towards the sequencer's own
+                # sampling edge
                 if hold is None:
                     raise
-                step_file.unlink()
-                session.command("delete all")
-                session.command("resume")
-                session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref) "
-                                f"v(xdut.xcmp.od)-v(xdut.xcmp.or)")
+                transient(drive_dbm, hold, step)
                 flag, output_dbm, difference = read_step(step_file, supply)
             print(f"read:  drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, "
                   f"VDET - VREF {1e3 * difference:8.2f} mV, flag {flag}")

@@ -139,6 +139,6 @@ def test_bench_runs_a_slow_decision_on(tmp_path):
                 data[data[:, 0] < 6e-9, 9] = 0.0
                 np.savetxt(path, data)
     standin = Slow(3.0, 3.0)
-    trip, _ = trip_bench.search(standin, tmp_path, SUPPLY)
+    trip, steps = trip_bench.search(standin, tmp_path, SUPPLY)
     assert trip == pytest.approx(3.0, abs=0.05)
-    assert "resume" in standin.commands
+    assert sum(text.startswith("tran") for text in standin.commands) > len(steps)
