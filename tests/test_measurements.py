@@ -6,32 +6,12 @@ import math
 import numpy as np
 import pytest
 
+from benchdata import figures, write_columns
 from ridspa import MeasurementError, post
 from ridspa.stability import mu_factor, mu_min
 from ridspa.waveform import read_wrdata
 
 F0 = 24.125e9
-
-
-def write_columns(path, time, columns):
-    with open(path, "w") as handle:
-        for index, moment in enumerate(time):
-            handle.write(" ".join(f"{moment:.9e} {column[index]:.9e}" for column in columns) + "\n")
-
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def polar(magnitude, degrees):

@@ -6,31 +6,11 @@ import math
 import numpy as np
 import pytest
 
+from benchdata import figures, write_columns
 from ridspa import post
 
 F0 = 24.125e9
 RATED = math.sqrt(8 * 50 * 1e-3)                                     # 0 dBm available
-
-
-def write_columns(path, time, columns):
-    with open(path, "w") as handle:
-        for index, moment in enumerate(time):
-            handle.write(" ".join(f"{moment:.9e} {column[index]:.9e}" for column in columns) + "\n")
-
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 # -----------------------------------------------------------------------------

@@ -6,28 +6,8 @@ import math
 import numpy as np
 import pytest
 
+from benchdata import figures, write_columns
 from ridspa import MeasurementError, post
-
-
-def write_columns(path, scale, columns):
-    with open(path, "w") as handle:
-        for index, point in enumerate(scale):
-            handle.write(" ".join(f"{point:.12e} {column[index]:.12e}" for column in columns) + "\n")
-
-
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 # -----------------------------------------------------------------------------
