@@ -182,7 +182,8 @@ changes were built. The table gives each finding and the run that covers it.
        measure from EN; a burst whose last two windows differ by more than
        0.05 dB has no figure.
      - wakeup row; pytest cases of a drooping burst and of each burst's own
-       figure; 16 mismatch samples at ss_cold run once (README).
+       figure. Of the 16 mismatch samples at ss_cold, 5 were run once on an
+       earlier commit (README, section 6); the record is not complete.
    * - L6
      - serious
      - The bias current follows VDD minus a threshold, which spreads the trip
