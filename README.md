@@ -33,7 +33,7 @@ The table below holds every row of the specification and the project's own rows 
 | Wake-up of the first burst from empty caps | at most 10 ns | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | met |
 | Off-state current, both supplies, drive present, clock running | at most 5 uA | | | | 3.21 (3.33 in the switch's own configuration) | 1.67 uA | met |
 | Peak across any two terminals of M1 or M2 | at most 2.5 V | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | met |
-| Trip point, mean and 3 sigma of the mismatch samples | 0 to 6 dBm | 2.02 to 3.27 (3 samples) | 2.11 to 3.27 (2 samples) | 1.45 to 2.86 (3 samples) | 2.96 to 3.18 (2 samples) | 1.45 dB at ss_cold | met on these samples; 16 in CI |
+| Trip point, mean and 3 sigma of the mismatch samples | 0 to 6 dBm | 2.02 to 3.27 (3 samples) | 2.11 to 3.27 (2 samples) | 1.45 to 2.86 (3 samples) | 2.96 to 3.18 (2 samples) | 1.45 dB at ss_cold | missed: 6 of 64 samples give no value, pending |
 | Self-test of the whole macro | pass | pass | pass | pass | pass | | met |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | missed, pending |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | missed, pending |
