@@ -44,7 +44,7 @@ The table below holds every row of the specification and the project's own rows 
 | Psat and PAE at tt after extraction (stretch) | 12 dBm and 25 % | 12.28 and 21.41 | | | | | Psat met, PAE missed |
 | Model against the transistors, sequencer flow | | | | | | | not built, pending |
 
-The figures in parentheses are printed at corners where the row does not apply. The stack and the switch are drawn and simulated from their extraction in every row (the stack's own configuration repeats the psat row with the same figures, and the switch's the off-state row). DRC and netgen LVS pass on both drawn cells; signoff's LVS of the stack stops on the schematic's isolbox and stands in signoff/pending with its own netgen check (make lvs-stack), which matches. The planted circuit fault (the top-gate divider with its resistor sizes swapped) is caught by the psat row, and the layout fault (the switch's well taps on the wrong bus) by LVS. The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.20 V at -40 C and 1.31 V at 85 C (stress bench, ff_hot), under 1.32 V, and the driver's peak is 2.05 V.
+The figures in parentheses are printed at corners where the row does not apply. The stack and the switch are drawn and simulated from their extraction in every row (the stack's own configuration repeats the psat row with the same figures, and the switch's the off-state row). DRC and netgen LVS pass on both drawn cells; signoff's LVS of the stack stops on the schematic's isolbox and stands in signoff/pending with its own netgen check (make lvs-stack), which matches. The planted circuit fault (the top-gate divider with its resistor sizes swapped) is caught by the psat row, and the layout fault (the switch's well taps on the wrong bus) by LVS. In 6 of the 64 mismatch samples of the trip bench the PA drops out for about 1.5 ns at full drive, so those samples give no trip point (signoff/pending). The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.20 V at -40 C and 1.31 V at 85 C (stress bench, ff_hot), under 1.32 V, and the driver's peak is 2.05 V.
 
 ## 3. Getting started
 
