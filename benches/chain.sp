@@ -55,8 +55,11 @@ xben   en       0        vlogic 0  sg13g2_buf_4
 aseq_in  [en test clk rst_n flag] [en_d test_d clk_d rst_n_d flag_d] seq_adc
 aseq     [en_d test_d clk_d rst_n_d flag_d] [pa_on_d det_on_d strobe_d done_d pass_d] seq_cosim
 aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a done_a pass_a] seq_dac
-xbpa   pa_on    pa_on_a  vdd    0  sg13g2_buf_4
-xbdet  det_on   det_on_a vdd    0  sg13g2_buf_4
+* PA_ON and DET_ON leave through the output stages that drive them in the
+* synthesised netlist, the mux2_1 of the mission-mode mux and a flip-flop's X1
+* inverter, because PA_ON carries the bias block's compensation device.
+xbpa   pa_on    pa_on_a  pa_on_a 0  vdd 0  sg13g2_mux2_1
+xbdet  det_on   det_on_a vdd    0  sg13g2_buf_1
 xbdone done     done_a   vdd    0  sg13g2_buf_4
 xbpass pass     pass_a   vdd    0  sg13g2_buf_4
 

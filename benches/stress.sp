@@ -4,7 +4,6 @@
 * ============================================================================
 
 .include spice/ridspa_analog.spice
-.include build/rtl/ridspa_selftest.spice
 
 .param f0=24.125e9
 .param vsource={sqrt(8*50*1e-3)}
@@ -40,15 +39,39 @@ xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
 xbtest test     0        vlogic 0  sg13g2_buf_4
 
 * ----------------------------------------------------------------------------
-* Macro: sequencer as kit cells on VDD, and the analog top
+* Macro: the synthesised sequencer in Icarus, kit cells at its outputs, and
+* the analog top
 * ----------------------------------------------------------------------------
-xseq   en test clk rst_n flag pa_on det_on strobe done pass vdd 0  ridspa_selftest
+* The gate-level netlist runs in d_cosim because, as kit transistors, it
+* quadrupled the device count and the CPU time of this bench.
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ridspa_selftest_gates.vvp"] delay=10p
+.model seq_adc   adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model seq_dac   dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=20p t_fall=20p
+
+aseq_in  [en test clk rst_n flag] [en_d test_d clk_d rst_n_d flag_d] seq_adc
+aseq     [en_d test_d clk_d rst_n_d flag_d] [pa_on_d det_on_d strobe_d done_d pass_d] seq_cosim
+aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a done_a pass_a] seq_dac
+* PA_ON and DET_ON leave through the output stages that drive them in the
+* netlist, the mux2_1 of the mission-mode mux and a flip-flop's X1 inverter,
+* because PA_ON carries the bias block's compensation device.
+xbpa   pa_on    pa_on_a  pa_on_a 0  vdd 0  sg13g2_mux2_1
+xbdet  det_on   det_on_a vdd    0  sg13g2_buf_1
+xbstb  strobe   strobe_a vdd    0  sg13g2_buf_4
+xbdone done     done_a   vdd    0  sg13g2_buf_4
+xbpass pass     pass_a   vdd    0  sg13g2_buf_4
+
+* FLAG loaded by the sequencer's input cells
+xlmux  flag_mux  flag_on flag flag_select  vdd 0  sg13g2_mux2_1
+xlnor  flag_nor  flag flag_on              vdd 0  sg13g2_nor2b_1
+rfon   flag_on      0    1k
+rfsel  flag_select  vdd  1k
+
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
 * Long frame gap before the first burst: the bypass and top-gate caps are empty.
 .ic v(xdut.vsw)=0 v(xdut.xstk.g2)=0 v(xdut.vg2)=0
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-3
 .save v(xdut.d) v(xdut.mid) v(xdut.xstk.g1) v(xdut.xstk.g2) v(en)
 + v(xdut.drv) v(xdut.xdrv.gm) v(xdut.xdrv.sf) v(xdut.pdrv) v(xdut.xdrv.gp) v(xdut.xdrv.sp)
 

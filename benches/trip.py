@@ -20,10 +20,12 @@ from ridspa.waveform import crossing, mean_over, read_wrdata, settled_power  # n
 CARRIER = 24.125e9
 WINDOW_PERIODS = 12
 CLOCK_EDGE_AT = 2.4e-9
-STOP_AT = 4.4e-9
-BRACKET_STOP_AT = 3.6e-9
-HOLD_AT = 9.0e-9
 PROBE_STOP_AT = 2.45e-9
+
+# A read pauses at each of these times until FLAG has followed the decision.
+# Far from the turn the comparator decides within 0.5 ns of the strobe, and
+# the last stop lies near the sequencer's own sampling edge.
+READ_STOPS = (3.1e-9, 4.4e-9, 9.0e-9)
 
 # The brackets lie dB away from the turn, so their reads take the coarser step,
 # which reads the output about 0.2 dB low.
@@ -95,7 +97,13 @@ def read_step(path, supply):
     flag_level = vectors["flag"][-1]
     if 0.2 * supply < flag_level < 0.8 * supply:
         raise MeasurementError(f"FLAG at {flag_level:.3f} V is not a logic level")
-    return int(flag_level > 0.5 * supply), output_dbm, difference
+    flag = int(flag_level > 0.5 * supply)
+    # OR above OD sets FLAG. A slow decision reaches the set-reset latch a few
+    # hundred ps later, so a FLAG still at its old level is not yet a reading.
+    if flag != int(vectors["decision"][-1] < 0):
+        raise Undecided(f"FLAG at {flag_level:.3f} V has not followed the comparator's "
+                        f"decision ({vectors['decision'][-1]:.3f} V across its outputs)")
+    return flag, output_dbm, difference
 
 
 def read_probe(path, supply):
@@ -117,42 +125,53 @@ def search(session, folder, supply):
     """Trip point of one sample, each read a fresh transient in one session."""
     step_file = folder / "trip_step.dat"
 
-    def transient(drive_dbm, stop, step=FINE_STEP):
+    def write():
         # A read whose wrdata never ran must not see the read before it
         step_file.unlink(missing_ok=True)
-        session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
-        session.command("reset")
-        session.command(f"tran 0.5p {stop} 0 {step}")
         session.command(f"wrdata {step_file} v(rfout) v(flag) v(strobe) v(xdut.vdet)-v(xdut.vref) "
                         f"v(xdut.xcmp.od)-v(xdut.xcmp.or)")
 
-    def flagged(stop, step=FINE_STEP, hold=None):
+    def pause_at(time):
+        session.command("delete all")
+        if time is not None:
+            session.command(f"stop when time > {time:.4g}")
+
+    def transient(drive_dbm, stops, step=FINE_STEP):
+        session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
+        session.command("reset")
+        pause_at(stops[0] if len(stops) > 1 else None)
+        session.command(f"tran 0.5p {stops[-1]} 0 {step}")
+        write()
+
+    def flagged(stops, step=FINE_STEP):
         def evaluate(drive_dbm):
-            transient(drive_dbm, stop, step)
-            try:
-                flag, output_dbm, difference = read_step(step_file, supply)
-            except Undecided:
-                # Near the turn the latch regenerates slowly, so the read is
-                # run again, from the start, towards the sequencer's own
-                # sampling edge
-                if hold is None:
-                    raise
-                transient(drive_dbm, hold, step)
-                flag, output_dbm, difference = read_step(step_file, supply)
+            transient(drive_dbm, stops, step)
+            for following in range(1, len(stops) + 1):
+                try:
+                    flag, output_dbm, difference = read_step(step_file, supply)
+                    break
+                except Undecided:
+                    # Near the turn the latch regenerates slowly, so the same
+                    # transient runs on towards the sequencer's sampling edge
+                    if following == len(stops):
+                        raise
+                    pause_at(stops[following] if following + 1 < len(stops) else None)
+                    session.command("resume")
+                    write()
             print(f"read:  drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, "
                   f"VDET - VREF {1e3 * difference:8.2f} mV, flag {flag}")
             return flag, output_dbm, difference
         return evaluate
 
     def probe(drive_dbm):
-        transient(drive_dbm, PROBE_STOP_AT)
+        transient(drive_dbm, [PROBE_STOP_AT])
         output_dbm, difference = read_probe(step_file, supply)
         print(f"probe: drive {drive_dbm:8.3f} dBm, output {output_dbm:7.3f} dBm, "
               f"VDET - VREF {1e3 * difference:8.2f} mV")
         return output_dbm, difference
 
-    return find_trip(flagged(STOP_AT, hold=HOLD_AT), LOW_DRIVE_DBM, HIGH_DRIVE_DBM,
-                     probe=probe, bracket=flagged(BRACKET_STOP_AT, COARSE_STEP, HOLD_AT))
+    return find_trip(flagged(READ_STOPS), LOW_DRIVE_DBM, HIGH_DRIVE_DBM,
+                     probe=probe, bracket=flagged(READ_STOPS, COARSE_STEP))
 
 
 def main():

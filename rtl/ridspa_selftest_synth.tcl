@@ -34,6 +34,9 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge
 
+# gate-level view for d_cosim, without supply pins
+write_verilog -noattr -noexpr build/rtl/ridspa_selftest_gates.v
+
 # ----------------------------------------------------------------------------
 # Supplies and netlist
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ CELL_MODELS := $(CELL_VLOG)/sg13g2_udp.v $(CELL_VLOG)/sg13g2_stdcell.v
 
 .PHONY: rtl rtl-test
 
-rtl: build/rtl/ridspa_selftest.vvp build/rtl/ridspa_selftest.spice
+rtl: build/rtl/ridspa_selftest.vvp build/rtl/ridspa_selftest.spice build/rtl/ridspa_selftest_gates.vvp
 
 # The clock gate is built from kit cells, so Icarus reads their models too.
 # It prints a "sorry" line for every timing arc of the kit library, so its
@@ -24,7 +24,13 @@ build/rtl/ridspa_selftest_tb.vvp: $(RTL) tests/cases/ridspa_selftest_tb.sv
 	    tests/cases/ridspa_selftest_tb.sv \
 	    2> build/rtl/iverilog_tb.log || { cat build/rtl/iverilog_tb.log; exit 1; }
 
-build/rtl/ridspa_selftest.spice: $(RTL) rtl/ridspa_selftest_synth.tcl
+# The synthesised netlist for the edge benches, on the kit's cell models
+build/rtl/ridspa_selftest_gates.vvp: build/rtl/ridspa_selftest.spice
+	iverilog -g2012 -s ridspa_selftest -o $@ rtl/timescale.v $(CELL_MODELS) \
+	    build/rtl/ridspa_selftest_gates.v \
+	    2> build/rtl/iverilog_gates.log || { cat build/rtl/iverilog_gates.log; exit 1; }
+
+build/rtl/ridspa_selftest.spice build/rtl/ridspa_selftest_gates.v &: $(RTL) rtl/ridspa_selftest_synth.tcl
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -c rtl/ridspa_selftest_synth.tcl
 

@@ -32,8 +32,8 @@ class StandIn:
         self.output_error_db = output_error_db
         self.nan_at = nan_at
         self.drive = None
-        self.stop = trip_bench.STOP_AT
-        self.end = trip_bench.STOP_AT
+        self.stop = trip_bench.READ_STOPS[-1]
+        self.end = trip_bench.READ_STOPS[-1]
         self.breakpoint = None
         self.commands = []
 
@@ -52,7 +52,7 @@ class StandIn:
             self.end = float(match.group(1))
             self.stop = self.breakpoint or self.end
         if text == "resume":
-            self.stop = self.end
+            self.stop = self.breakpoint or self.end
         if text.startswith("wrdata"):
             self.write(Path(text.split()[1]))
         return []
@@ -69,7 +69,7 @@ class StandIn:
         high = output >= self.flag_turns_dbm
         flag = np.where((time > strobe_at + 0.3e-9) & high, SUPPLY, 0.0)
         difference = np.full_like(time, 0.038 * (output - self.zero_dbm))
-        decision = np.where(time > strobe_at + 0.2e-9, SUPPLY if high else -SUPPLY, 0.0)
+        decision = np.where(time > strobe_at + 0.2e-9, -SUPPLY if high else SUPPLY, 0.0)
         columns = []
         for vector in (rfout, flag, strobe, difference, decision):
             columns += [time, vector]
@@ -141,4 +141,31 @@ def test_bench_runs_a_slow_decision_on(tmp_path):
     standin = Slow(3.0, 3.0)
     trip, steps = trip_bench.search(standin, tmp_path, SUPPLY)
     assert trip == pytest.approx(3.0, abs=0.05)
-    assert sum(text.startswith("tran") for text in standin.commands) > len(steps)
+    assert sum(text.startswith("tran") for text in standin.commands) == len(steps)
+    assert "resume" in standin.commands
+
+
+def test_bench_waits_for_the_flag_to_follow_the_decision(tmp_path):
+    class Lagging(StandIn):
+        """High reads set FLAG only 6 ns into the record, long after the decision."""
+
+        def write(self, path):
+            super().write(path)
+            data = np.loadtxt(path)
+            data[data[:, 0] < 6e-9, 3] = 0.0
+            np.savetxt(path, data)
+    standin = Lagging(3.0, 3.0)
+    trip, steps = trip_bench.search(standin, tmp_path, SUPPLY)
+    assert trip == pytest.approx(3.0, abs=0.05)
+    assert "resume" in standin.commands
+
+
+def test_bench_refuses_a_flag_against_the_decision(tmp_path):
+    class Stuck(StandIn):
+        def write(self, path):
+            super().write(path)
+            data = np.loadtxt(path)
+            data[:, 3] = 0.0
+            np.savetxt(path, data)
+    with pytest.raises(MeasurementError, match="not followed"):
+        trip_bench.search(Stuck(3.0, 3.0), tmp_path, SUPPLY)

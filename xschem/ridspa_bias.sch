@@ -398,3 +398,26 @@ C {opin.sym} -1900 -750 0 0 {name=p258 lab=FOOT}
 C {opin.sym} -1900 -720 0 0 {name=p259 lab=IBIAS}
 C {iopin.sym} -1900 -690 0 0 {name=p260 lab=VDD}
 C {iopin.sym} -1900 -660 0 0 {name=p261 lab=VSS}
+T {Ready latches} 1400 -900 0 0 0.25 0.25 {}
+T {MLD1, MLD2: hold SENSE_D low once VGD is ready, until PA_ON falls, so the carrier on VGD cannot restart the precharge} 1400 -840 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -700 0 0 {name=MLD1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -730 0 1 {name=p301 sig_type=std_logic lab=SENSE_D}
+C {lab_pin.sym} 1480 -700 0 0 {name=p302 sig_type=std_logic lab=READY_D_B}
+C {lab_pin.sym} 1520 -670 0 1 {name=p303 sig_type=std_logic lab=LATCH_D}
+C {lab_pin.sym} 1520 -700 0 1 {name=p304 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -580 0 0 {name=MLD2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -610 0 1 {name=p305 sig_type=std_logic lab=LATCH_D}
+C {lab_pin.sym} 1480 -580 0 0 {name=p306 sig_type=std_logic lab=PA_ON}
+C {lab_pin.sym} 1520 -550 0 1 {name=p307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -580 0 1 {name=p308 sig_type=std_logic lab=VSS}
+T {MLF1, MLF2: hold SENSE low once FOOT is up, until PA_ON falls. Under full drive VG1 sits 2 to 3 percent low, and without the latch a mismatch draw near the threshold opened the footer in mid-burst} 1400 -400 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -260 0 0 {name=MLF1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -290 0 1 {name=p309 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1480 -260 0 0 {name=p310 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 1520 -230 0 1 {name=p311 sig_type=std_logic lab=LATCH_F}
+C {lab_pin.sym} 1520 -260 0 1 {name=p312 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -140 0 0 {name=MLF2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -170 0 1 {name=p313 sig_type=std_logic lab=LATCH_F}
+C {lab_pin.sym} 1480 -140 0 0 {name=p314 sig_type=std_logic lab=PA_ON}
+C {lab_pin.sym} 1520 -110 0 1 {name=p315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -140 0 1 {name=p316 sig_type=std_logic lab=VSS}

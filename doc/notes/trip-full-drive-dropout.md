@@ -11,6 +11,14 @@ A copy of the tt sample 6 deck, run at 0 dBm drive for 5 ns, gave the output pow
 | 1 ps step (dBm) | 12.30 | 12.30 | 12.29 | 12.02 | 6.53 | 3.54 | -0.36 | 10.32 |
 | 2 ps step (dBm) | 12.28 | 12.27 | 12.26 | 12.02 | 6.31 | 3.12 | 0.28 | 10.14 |
 
-## 2. Cause and status
+## 2. Two causes
 
-The PA switches itself off for about 1.5 ns with the macro enabled and the drive steady, in these mismatch draws only. The nodes that decide whether the chain conducts while PA_ON stays high are the footer enable FOOT and the precharge release of VGD and VGP, both set by level senses in the bias block that compare a gate level with a replica, so a mismatch draw that puts a sense near its threshold lets the carrier on the gate lines toggle it. This has not been checked with the internal nodes saved, and it is not mended. The trip row stays in signoff/pending until it is.
+The same deck with the bias block's internal nodes saved showed the first cause. Under full drive the DC level of VG1 sags by rectification, from 0.683 V to 0.671 V within 2 ns in this draw, while the replica that the footer sense compares it with stays at 0.692 V. The sense node SENSE rose from 0.52 V to 0.65 V until, at 2.1 ns, FOOT fell and opened the driver's footer in mid-burst. VGD then collapsed to 0.07 V, the output fell, VG1 recovered without drive, FOOT rose again and the VGD precharge restarted, which is the recovery seen at 4 ns. The sense had no memory, so it acted as a level detector for the whole burst instead of as the release of the wake-up.
+
+The second cause is in the trip bench. ss_cold sample 13, run again at 0 dBm with the comparator's nodes saved, read VDET - VREF of +450 mV and the StrongARM decided correctly, but only 0.8 ns after the strobe, because at ss_cold with VREF at 0.16 V and VDET at 0.6 V the tail charges slowly. FLAG follows the decision through the set-reset latch about 0.3 ns later. The bench took a read as decided once the StrongARM outputs had split and then read FLAG at the end of the record, which could still hold its old low level.
+
+## 3. Fixes
+
+The footer sense and the VGD sense now latch once they have released. A series pair of 0.5u/0.13u nMOS devices from SENSE to VSS, gated by FOOT and PA_ON, holds SENSE low until PA_ON falls, and the same pair gated by READY_D_B and PA_ON holds SENSE_D low. The pull-up of each sense node by its PA_ON pMOS resets the latch at the falling edge, so the next burst starts with the precharge again. With the latches, the tt sample 6 deck held 12.9 dBm (peak) from 0 to 5 ns and VG1 sagged to 0.662 V without effect, and ss_cold sample 6 read FLAG high at 11.2 dBm.
+
+The trip bench now takes a read only when FLAG agrees with the sign of the StrongARM's decision (OR above OD sets FLAG). A read whose FLAG has not yet followed pauses and runs on, as an undecided read does, and a FLAG that never follows is an error.
