@@ -7,7 +7,6 @@
 
 .param f0=24.125e9
 .param pin_dbm=0
-.param vsource={sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
 * ----------------------------------------------------------------------------
 * Supplies through the package feed, nothing between it and the pins
@@ -23,7 +22,8 @@ vlogic vlogic 0  {vdd}
 * ----------------------------------------------------------------------------
 * Drive from 50 ohm and the 50 ohm load
 * ----------------------------------------------------------------------------
-vrf    rfsrc  0  sin(0 {vsource} {f0})
+* The source takes pin_dbm in its own line, so a sweep with --at pin_dbm reaches it.
+vrf    rfsrc  0  sin(0 {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))} {f0})
 rsrc   rfsrc  rfin  50
 rload  rfout  0  50
 

@@ -41,14 +41,29 @@ def data(name, vectors):
 # psat
 # -----------------------------------------------------------------------------
 
+def expected_drive_dbm():
+    """The rated drive, or the drive of a sweep that signoff sets as pin_dbm."""
+    text = os.environ.get("SIGNOFF_PIN_DBM")
+    if text is None:
+        return RATED_DRIVE_DBM
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_PIN_DBM is '{text}', not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"SIGNOFF_PIN_DBM is '{text}', not a finite number")
+    return value
+
+
 def psat():
     time, v = data("psat.dat", ["rfout", "rfsrc", "vddpa", "ipa", "vdd", "idd", "d", "mid"])
     pout_dbm, start, change = settled_power(time, v["rfout"], CARRIER, WINDOW_PERIODS)
     stop = start + WINDOW_PERIODS / CARRIER
     pin_dbm = available_dbm(abs(harmonic(time, v["rfsrc"], CARRIER, start, WINDOW_PERIODS)))
-    if abs(pin_dbm - RATED_DRIVE_DBM) > DRIVE_TOLERANCE_DB:
-        raise MeasurementError(f"the drive is {pin_dbm:.3f} dBm available, not the rated "
-                               f"{RATED_DRIVE_DBM} dBm")
+    expected = expected_drive_dbm()
+    if abs(pin_dbm - expected) > DRIVE_TOLERANCE_DB:
+        raise MeasurementError(f"the drive is {pin_dbm:.3f} dBm available, not the expected "
+                               f"{expected} dBm")
 
     pa_power = mean_over(time, -v["vddpa"] * v["ipa"], start, stop)
     core_power = mean_over(time, -v["vdd"] * v["idd"], start, stop)

@@ -45,6 +45,31 @@ def test_psat_refuses_a_drive_off_by_3_db(run_folder, capsys, error_db):
     assert "pout_dbm" not in figures(capsys)
 
 
+def test_psat_reads_the_drive_of_a_sweep(run_folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", "-6.0")
+    psat_record(run_folder, math.sqrt(8 * 50 * 1e-3 * 10 ** (-0.6)))
+    assert post.main(["psat"]) == 0
+    values = figures(capsys)
+    assert values["pin_avail_dbm"] == pytest.approx(-6.0, abs=0.01)
+    assert values["pae_pct"] == pytest.approx(100 * (10e-3 - 10 ** -0.6 * 1e-3) / 50e-3, abs=0.05)
+
+
+@pytest.mark.parametrize("setting", ["-6.0", "3.0"])
+def test_psat_refuses_the_rated_drive_in_a_sweep_point(run_folder, capsys, monkeypatch, setting):
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", setting)
+    psat_record(run_folder, math.sqrt(8 * 50 * 1e-3))
+    assert post.main(["psat"]) == 1
+    assert "pout_dbm" not in figures(capsys)
+
+
+@pytest.mark.parametrize("setting", ["", "minus six", "nan"])
+def test_psat_refuses_a_garbled_sweep_drive(run_folder, capsys, monkeypatch, setting):
+    monkeypatch.setenv("SIGNOFF_PIN_DBM", setting)
+    psat_record(run_folder, math.sqrt(8 * 50 * 1e-3))
+    assert post.main(["psat"]) == 1
+    assert "pout_dbm" not in figures(capsys)
+
+
 # -----------------------------------------------------------------------------
 # Wake-up
 # -----------------------------------------------------------------------------
