@@ -15,7 +15,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlists rtl fit size typ corners crossed signoff test lock clean core layout pex lvs-stack
+.PHONY: all setup netlists rtl fit size typ corners crossed plots signoff test lock clean core layout pex lvs-stack
 
 all: netlists rtl core
 
@@ -124,6 +124,14 @@ crossed: setup all
 	    signoff sim benches/crossed.toml $$bench --corner $$corner -j 1 \
 	        > build/crossed/$$bench.$$corner.out 2>&1 || exit 1; \
 	    head -n 1 build/crossed/$$bench.$$corner.out; done; done
+
+# Datasheet curves, outside CI: about 30 CPU-minutes of runs on 2 cores.
+# PLOT_FLAGS=--reuse draws again from the runs already in PLOT_RUNS.
+PLOT_RUNS  ?= build/plots
+PLOT_FLAGS ?=
+
+plots: setup all
+	$(PYTHON) doc/plots.py --runs $(PLOT_RUNS) $(PLOT_FLAGS)
 
 signoff: setup all
 	signoff run $(CONFIG)
