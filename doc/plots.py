@@ -9,6 +9,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,20 +21,17 @@ from ridspa import MeasurementError                                   # noqa: E4
 from ridspa.post import CARRIER, WINDOW_PERIODS, burst_wakeup, edges, split_ratio  # noqa: E402
 from ridspa.waveform import envelope, read_wrdata                     # noqa: E402
 
-CONFIG       = "signoff/ridspa.toml"
-CORNERS      = ["tt", "ss_hot", "ss_cold", "ff_hot"]
-DRIVES_DBM   = [-15.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0]
-SUPPLIES_V   = [1.3, 1.35, 1.4, 1.45, 1.5]
-RATED_DBM    = 0.0
-PSAT_MIN_DBM = 9.0
-PAE_MIN_PCT  = 12.0
-WAKEUP_MAX_NS = 10.0
-TRIP_WINDOW  = (0.0, 6.0)
-REPORT       = "build/signoff/ridspa/report.json"
+CONFIG        = "signoff/ridspa.toml"
+LIMITS        = "signoff/ridspa.limits.toml"
+REPORT        = "build/signoff/ridspa/report.json"
+CORNERS       = ["tt", "ss_hot", "ss_cold", "ff_hot"]
+DRIVES_DBM    = [-15.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0]
+SUPPLIES_V    = [1.3, 1.35, 1.4, 1.45, 1.5]
+RATED_DBM     = 0.0
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPLIT_PERIODS = 2
-FLOOR_DBM    = -30.0
-DPI          = 100
+FLOOR_DBM     = -30.0
+DPI           = 100
 
 
 class PlotError(Exception):
@@ -166,6 +164,22 @@ def read_report(path):
     return report
 
 
+def read_limits(path, names):
+    """The min and max of the named rows of a limits file, None where a side has no bound."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise PlotError(f"{path} is not TOML: {error}") from error
+    found = {row.get("name"): (row.get("min"), row.get("max")) for row in rows if isinstance(row, dict)}
+    missing = [name for name in names if name not in found or found[name] == (None, None)]
+    if missing:
+        raise PlotError(f"{path} has no bounded row " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
 def cpu_seconds(folder):
     """The cpu_s that a run printed in its run.log."""
     path = Path(folder) / "run.log"
@@ -253,7 +267,7 @@ def save(plt, fig, path):
     print(f"wrote {path} ({Path(path).stat().st_size // 1024} kB)")
 
 
-def plot_drive(folders, doc):
+def plot_drive(folders, doc, limits):
     curves = {}
     for corner in CORNERS:
         rows = read_values(folders["drive"][corner] / "spec" / "values.csv")
@@ -263,14 +277,14 @@ def plot_drive(folders, doc):
                   for point in DRIVES_DBM)
         curves[corner] = (pout, pae)
         print(f"drive {corner}: Pout {', '.join(f'{v:.2f}' for v in pout)} dBm; "
-              f"PAE {', '.join(f'{v:.2f}' for v in pae)} %; {'/'.join(sorted(kinds))}; cpu {cpu:.0f} s")
+              f"PAE {', '.join(f'{v:.2f}' for v in pae)} %; netlist {'/'.join(sorted(kinds))}; cpu {cpu:.0f} s")
 
     plt, width, height = figure()
     fig, (left, right) = plt.subplots(1, 2, figsize=(width, height))
     for corner, (pout, pae) in curves.items():
         left.plot(DRIVES_DBM, pout, marker="o", markersize=3, label=corner)
         right.plot(DRIVES_DBM, pae, marker="o", markersize=3, label=corner)
-    for axis, limit, label in ((left, PSAT_MIN_DBM, "Pout (dBm)"), (right, PAE_MIN_PCT, "PAE (%)")):
+    for axis, limit, label in ((left, limits["psat"][0], "Pout (dBm)"), (right, limits["pae"][0], "PAE (%)")):
         axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
         axis.axvline(RATED_DBM, color="grey", linestyle=":", linewidth=0.8)
         axis.set_xlabel("Available drive (dBm)")
@@ -279,24 +293,24 @@ def plot_drive(folders, doc):
     save(plt, fig, doc / "pout_pae_drive.png")
 
 
-def plot_supply(folders, doc):
+def plot_supply(folders, doc, limits):
     rows = read_values(folders["supply"] / "spec" / "values.csv")
     pout, kinds = sweep(rows, "psat", "tt", "vddpa", SUPPLIES_V)
     pae, _ = sweep(rows, "pae", "tt", "vddpa", SUPPLIES_V)
     cpu = sum(cpu_seconds(run_folder(folders["supply"], "psat", "tt", "vddpa", point)) for point in SUPPLIES_V)
     print(f"supply tt: Pout {', '.join(f'{v:.2f}' for v in pout)} dBm; "
-          f"PAE {', '.join(f'{v:.2f}' for v in pae)} %; {'/'.join(sorted(kinds))}; cpu {cpu:.0f} s")
+          f"PAE {', '.join(f'{v:.2f}' for v in pae)} %; netlist {'/'.join(sorted(kinds))}; cpu {cpu:.0f} s")
 
-    plt, width, height = figure(4.8, 3.2)
-    fig, axis = plt.subplots(figsize=(width, height))
-    axis.plot(SUPPLIES_V, pout, marker="o", markersize=3, color="C0")
-    axis.axhline(PSAT_MIN_DBM, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("VDDPA (V)")
-    axis.set_ylabel("Pout (dBm)", color="C0")
-    other = axis.twinx()
-    other.plot(SUPPLIES_V, pae, marker="s", markersize=3, color="C1")
-    other.set_ylabel("PAE (%)", color="C1")
-    other.grid(False)
+    plt, width, height = figure(6.4, 3.0)
+    fig, (left, right) = plt.subplots(1, 2, figsize=(width, height))
+    left.plot(SUPPLIES_V, pout, marker="o", markersize=3, label="tt")
+    right.plot(SUPPLIES_V, pae, marker="o", markersize=3, label="tt")
+    for axis, limit, label in ((left, limits["psat"][0], "Pout (dBm)"), (right, limits["pae"][0], "PAE (%)")):
+        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+        axis.set_xticks(SUPPLIES_V)
+        axis.set_xlabel("VDDPA (V)")
+        axis.set_ylabel(label)
+    left.legend(loc="lower right")
     save(plt, fig, doc / "pout_supply.png")
 
 
@@ -366,7 +380,7 @@ def plot_wakeup(folders, doc):
     save(plt, fig, doc / "wakeup.png")
 
 
-def plot_trip(report_path, doc):
+def plot_trip(report_path, doc, limits):
     read_report(report_path)
     samples = trip_samples(Path(report_path).parent / "spec", CORNERS)
 
@@ -383,9 +397,9 @@ def plot_trip(report_path, doc):
             mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
             axis.errorbar(index + 0.25, mean, yerr=3 * sigma, fmt="_", color="k", capsize=3)
         if missing:
-            axis.annotate(f"{missing} without\na value", (index, TRIP_WINDOW[0] + 0.2),
+            axis.annotate(f"{missing} without\na value", (index, limits["trip"][0] + 0.2),
                           ha="center", fontsize=7)
-    for limit in TRIP_WINDOW:
+    for limit in limits["trip"]:
         axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
     axis.set_xticks(range(len(samples)), list(samples))
     axis.set_ylabel("Trip point (dBm output)")
@@ -393,11 +407,11 @@ def plot_trip(report_path, doc):
 
 
 PLOTS = {
-    "drive":  lambda folders, options: plot_drive(folders, options.doc),
-    "supply": lambda folders, options: plot_supply(folders, options.doc),
+    "drive":  lambda folders, options: plot_drive(folders, options.doc, read_limits(ROOT / LIMITS, ["psat", "pae"])),
+    "supply": lambda folders, options: plot_supply(folders, options.doc, read_limits(ROOT / LIMITS, ["psat", "pae"])),
     "split":  lambda folders, options: plot_split(folders, options.doc),
     "wakeup": lambda folders, options: plot_wakeup(folders, options.doc),
-    "trip":   lambda folders, options: plot_trip(options.report, options.doc),
+    "trip":   lambda folders, options: plot_trip(options.report, options.doc, read_limits(ROOT / LIMITS, ["trip"])),
 }
 
 

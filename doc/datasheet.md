@@ -1,0 +1,218 @@
+# RIDSPA datasheet
+
+24.125 GHz transmit power amplifier hard macro for an FMCW radar chip, IHP SG13G2.
+
+## 1. Description
+
+RIDSPA delivers about 12 dBm into 50 ohm at 24.125 GHz from 0 dBm of drive. An L-section input match, a pre-driver and a common-source driver, each with its own coil, drive a stack of two sg13_lv nMOS devices (M1 550 um, M2 350 um, both 0.13 um long) that switches as a Class-E-like stage into 50 ohm with no impedance transformation. The top-gate capacitor C2 (2.25 pF) lets G2 follow the drain swing so that the swing is shared between the two devices, and M2 sits in an isolated p-well whose body follows MID. MID carries its junction, well and wiring capacitance in every simulation, because discharging that node is the main loss of the stack.
+
+An sg13_hv pMOS switch (7 mm) gates the PA supply for every chirp burst, and its gate driver is slow enough that VSW rises in about 1 ns without ringing the drain above its stress limit. An always-on bandgap reference sets every bias current and the detector offset. The test path taps RFOUT through a cmim divider into a source-follower peak detector, compares it with a replica follower in a StrongARM comparator, and a self-test sequencer turns the result into one DC pass flag (section 5).
+
+Coils are lumped models of Q 15 at 24.125 GHz and stay outside the drawn core. The drivers' coils return their carrier current to cmim decoupling inside the macro. The signal path and the test path are shown below.
+
+```
+ RFIN -- L_IN --+-- Cin -- pre-driver MP --+-- Cp -- driver MD --+-- Cc --+-- G1  M1 -- MID -- M2 (G2, C2) --+-- D -- C0 -- L0 --+-- RFOUT (50 ohm)
+               C_IN       footer           L_P     footer        L_D      |                                  L_F                |
+                          VGP (bias)       VDD     VGD (bias)    VDD     VG1 (bias)          VG2 (0.98 VSW)  VSW -- pMOS switch -- VDDPA
+                                                                                                             C_B    (gate driver, level shift)
+                                                          RFOUT -- cmim tap -- source follower --+
+                                                                   replica follower + offset ----+-- StrongARM -- FLAG
+ EN, TEST, CLK, RST_N -- self-test sequencer -- PA_ON, DET_ON, STROBE; FLAG -- DONE, PASS
+```
+
+The drawn core holds the stack with C2 and the supply switch with its bypass capacitor. It is drawn by layout/ridspa_core.tcl with the kit's Magic device generators, and both cells pass DRC and netgen LVS (section 8 gives how the stack's LVS is run). The stack occupies 153.7 by 116.5 um and the switch 221.8 by 187.9 um, the bounding boxes of the GDS that `make layout` writes.
+
+![Drawn core](core_layout.png)
+
+*Figure 1. The stack (left) and the supply switch (right), drawn by layout/plot_core.py from the GDS of `make layout` and committed with commit 0bf3273. The layout script has not changed since.*
+
+## 2. Ports
+
+The macro has the ports below. The logic inputs and outputs are VDD CMOS levels.
+
+| Port   | Direction | Domain         | Function |
+|--------|-----------|----------------|----------|
+| RFIN   | input     | RF             | 24.125 GHz drive, rated 0 dBm available from 50 ohm, AC-coupled |
+| RFOUT  | output    | RF             | Output into 50 ohm, DC-blocked |
+| VDDPA  | supply    | 1.3 to 1.5 V   | PA stack supply, through the switch |
+| VDD    | supply    | 1.08 to 1.32 V | Drivers, bias, test path and sequencer |
+| VSS    | ground    |                | Common ground and substrate |
+| EN     | input     | VDD logic      | Burst enable, high turns the PA on outside a self-test |
+| TEST   | input     | VDD logic      | High at a CLK edge starts one self-test |
+| CLK    | input     | VDD logic      | Test clock, 100 MHz |
+| RST_N  | input     | VDD logic      | Asynchronous reset, active low |
+| DONE   | output    | VDD logic      | High when a self-test has finished |
+| PASS   | output    | VDD logic      | Result of the last self-test, valid while DONE is high |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions below.
+
+| Condition                        | Min   | Typ    | Max   | Unit |
+|----------------------------------|-------|--------|-------|------|
+| VDDPA                            | 1.3   | 1.4    | 1.5   | V    |
+| VDD                              | 1.08  | 1.2    | 1.32  | V    |
+| Temperature                      | -40   | 27     | 85    | C    |
+| Carrier frequency                |       | 24.125 |       | GHz  |
+| Drive, available from 50 ohm     |       | 0      |       | dBm  |
+| Load                             |       | 50     |       | ohm  |
+| CLK frequency, self-test         |       | 100    |       | MHz  |
+| VDD up to the first enable       | 100   |        |       | us   |
+
+The rated drive may stay on at RFIN between bursts, because the radar LO keeps running. Every bench drives RFIN from 50 ohm, feeds VDD and VDDPA through 200 pH and 0.3 ohm from ideal sources with nothing else at the pins, and applies the logic inputs through kit standard cells.
+
+The figures are taken at the four corners below. Each corner sets the MOS, resistor, capacitor and HBT models of the kit together with the supplies and the temperature.
+
+| Corner  | MOS | Res, cap, HBT | VDD (V) | VDDPA (V) | Temperature (C) |
+|---------|-----|---------------|---------|-----------|-----------------|
+| tt      | tt  | typical       | 1.2     | 1.4       | 27              |
+| ss_hot  | ss  | wcs           | 1.08    | 1.3       | 85              |
+| ss_cold | ss  | wcs           | 1.08    | 1.3       | -40             |
+| ff_hot  | ff  | bcs           | 1.32    | 1.5       | 85              |
+
+## 4. Electrical characteristics
+
+### 4.1 Runs and views
+
+This revision is not signed off, and the items still open in signoff/pending are listed in section 8. The figures of this section come from the runs below. A figure marked *extracted* was simulated with the stack and the switch from their extraction, every other leaf from its xschem schematic with estimated wire loads, and the sequencer as kit standard cells (or as its RTL in d_cosim in the chain bench). A figure marked *schematic* comes from a bench that holds no drawn cell.
+
+| Run | Command                                                                                  | Commit  |
+|-----|------------------------------------------------------------------------------------------|---------|
+| A   | `signoff run signoff/ridspa.toml` in CI, clean clone, 8 cores                            | d2bec6d |
+| B   | `signoff sim signoff/ridspa.toml trip`, three mismatch samples at tt and at ss_cold      | dad3388 |
+| C   | `signoff sim signoff/ridspa.toml trip`, two mismatch samples at ss_hot and at ff_hot    | 463efee |
+| D   | `make plots`, which runs the `signoff sim` sweeps named in the captions of section 4.3   | 51ba987 |
+| E   | `signoff sim signoff/ridspa.toml trip --corner tt --samples 2 -j 2`                      | d28e183 |
+
+The netlists of every run are those of the present revision. Only the trip bench changed after run A. Run B uses the present trip bench, and run C the one before it, which carried a slow comparator decision on in the same transient instead of running the read again. The psat deck of runs D and E takes its drive from the parameter pin_dbm, which changes nothing at the rated drive, so the 0 dBm points of run D repeat the figures of run A exactly.
+
+### 4.2 Figures at every corner
+
+The table gives every row of the specification and the project's own rows. The last columns give the margin of the worst corner and the status. A figure in parentheses is printed at a corner where its row does not apply.
+
+| Parameter | Limit | tt | ss_hot | ss_cold | ff_hot | Worst margin | View | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Saturated output power (dBm) | at least 9 | 12.28 | 10.56 | 11.21 | 12.92 | 1.56 dB at ss_hot | extracted | A | met |
+| PAE at Psat, driver and bias included (%) | at least 12 | 21.41 | 19.09 | 21.69 | 20.10 | 7.1 points at ss_hot | extracted | A | met |
+| DC power at Psat (mW) | at most 120 | 74.29 | | | | 45.7 mW | extracted | A | met |
+| Wake-up from EN through the sequencer, worse burst (ns) | at most 10 | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | extracted | A | met |
+| Wake-up of the first burst from empty caps (ns) | at most 10 | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | extracted | A | met |
+| Off-state current, both supplies, drive present, clock running (uA) | at most 5 | | | | 3.21 (3.33 in the switch's own configuration) | 1.67 uA | extracted | A | met |
+| Peak across any two terminals of M1 or M2 (V) | at most 2.5 | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | extracted | A | met |
+| Trip point, mean and 3 sigma of the mismatch samples (dBm) | 0 to 6 | 2.02 to 3.27 (3 samples) | 2.11 to 3.27 (2 samples) | 1.45 to 2.86 (3 samples) | 2.96 to 3.18 (2 samples) | 1.45 dB at ss_cold | extracted | B, C | missed: 6 of 64 samples give no value |
+| Self-test of the whole macro | pass | pass | pass | pass | pass | | extracted | A | met |
+| Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | extracted | A | missed |
+| Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | extracted | A | missed |
+| VDET - VREF, first strobe against 40 ns after the enable (mV) | at most 4 | 7.58 | 11.28 | 23.41 | 0.07 | 19.4 mV over at ss_cold | extracted | A | missed |
+| Reference loop phase margin (deg) | at least 45 | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | schematic | A | met |
+| Reference start from a VDD ramp (us) | at most 100 | 35.1 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | schematic | A | met |
+| Sequencer testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | | | | | RTL in Icarus | A | met |
+| Psat and PAE at tt after extraction, stretch (dBm, %) | 12 and 25 | 12.28 and 21.41 | | | | | extracted | A | Psat met, PAE missed |
+| Model Psat against the transistors (dB) | at most 0.5 | | | | | | model | | not built in this revision |
+| Sequencer setup slack, slow corner, 5% derate (ns) | at least 0 | | | | | | flow | | not built in this revision |
+| Sequencer hold slack, fast corner, 5% derate (ns) | at least 0 | | | | | | flow | | not built in this revision |
+| Sequencer route violations | 0 | | | | | | flow | | not built in this revision |
+
+The stack's own configuration repeats the psat row with the same figures, and the switch's repeats the off-state row. The planted circuit fault (the top-gate divider with its resistor sizes swapped) is caught by the psat row, and the layout fault (the switch's well taps on the wrong bus) by LVS. The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.20 V at -40 C and 1.31 V at 85 C (stress bench at ff_hot, run A), under 1.32 V, and the peak across the pre-driver and driver devices is 2.05 V.
+
+### 4.3 Curves
+
+The curves were drawn by doc/plots.py (`make plots`), which runs each sweep through `signoff sim` at one simulator thread a run and two runs at a time, and reads the figures that signoff records. Every point is *extracted*.
+
+![Pout and PAE against drive](pout_pae_drive.png)
+
+*Figure 2. Output power and PAE against available drive at every corner, with the 9 dBm and 12 % limits dashed and the rated drive dotted. Run D, `signoff sim signoff/ridspa.toml psat --corner CORNER --at pin_dbm=-15,-12,-9,-6,-3,0,3 -j 2` at each corner (28 runs, 694 s of CPU).*
+
+The stage is well into compression at the rated drive. From -3 to +3 dBm of drive the output rises by only 0.3 to 0.5 dB, and PAE peaks between -3 and 0 dBm. At ss_hot the output falls below 9 dBm under about -8 dBm of drive.
+
+![Pout and PAE against VDDPA](pout_supply.png)
+
+*Figure 3. Output power and PAE at the rated drive against VDDPA at tt, with the limits dashed. Run D, `signoff sim signoff/ridspa.toml psat --corner tt --at vddpa=1.3,1.35,1.4,1.45,1.5 -j 2` (5 runs, 132 s of CPU).*
+
+Over the VDDPA range the output moves from 11.45 to 13.00 dBm, about 7.7 dB per volt, and PAE from 19.1 to 23.4 %.
+
+![Drain swing split](split.png)
+
+*Figure 4. The drain swing shared between M2 (abs(V(D) - V(MID))) and M1 (abs(V(MID))) over the last two carrier periods of the psat bench at tt and rated drive. The split of 1.298 is taken over the last 24 periods. Run D, the 0 dBm point of the tt drive sweep of figure 2.*
+
+M2 carries about 30 % more swing than M1, because MID cannot rise above about VG2 - Vt unless G2 swings (section 8).
+
+![Wake-up envelope](wakeup.png)
+
+*Figure 5. Output power in one-period windows through a first burst from empty caps, a 6 ns gap and the measured burst, with EN. The dashed lines mark where each burst enters and stays within 1 dB of its settled output, 4.95 ns after EN for the first burst and 4.66 ns for the measured one. Run D, `signoff sim signoff/ridspa.toml wakeup --corner tt -j 1` (1 run, 1,099 s of CPU).*
+
+The trip points of the mismatch samples are drawn by the same script from the report of a whole `signoff run` (build/signoff/ridspa/report.json and the sample folders beside it). No such run was made for this revision, so that curve is not included, and `make plots` fails on it.
+
+## 5. Self-test
+
+In mission mode PA_ON follows EN, and the sequencer's flip-flops see no clock edge, because the clock is gated at the sequencer input. A self-test starts when TEST is seen high at a rising CLK edge, and then runs as below. Edge n is the edge that sees TEST.
+
+| CLK edge | Action |
+|----------|--------|
+| n        | PA_ON and DET_ON rise, DONE and PASS fall |
+| n + 2    | STROBE rises and the comparator decides, PA on |
+| n + 3    | FLAG is stored, STROBE and PA_ON fall |
+| n + 5    | STROBE rises and the comparator decides, PA off |
+| n + 6    | DET_ON falls, DONE rises, PASS = stored FLAG and not FLAG |
+
+At 100 MHz the comparator reads the output 20 ns after PA_ON rises and again 20 ns after it falls, and DONE rises 60 ns after edge n. DONE and PASS hold until the next self-test or reset. TEST must fall before another self-test can start, so a TEST held high runs once.
+
+FLAG reads high when the positive peak at the detector tap exceeds the replica reference. The tap ratio is about 0.7 and the replica offset is the reference current through an 11 kohm rppd resistor, so the trip sits at 0.447 V peak of the fundamental at RFOUT, which is 3 dBm into 50 ohm. The comparator is not trimmed. The trip must lie between 0 and 6 dBm at every corner, for the mean and 3 sigma of 16 mismatch samples, and is measured with the PA itself driving RFOUT. A run of two samples at tt (run E) gave 2.62 and 2.45 dBm, within the band of run B.
+
+A tester needs a running 100 MHz CLK, RST_N high, EN low and the rated drive at RFIN. It raises TEST for at least one clock, waits at least seven clocks and reads DONE and PASS as DC levels. DONE high with PASS high shows that the output exceeded about 3 dBm with the PA on and fell below it with the PA off. A PA that delivers its rated output sits 7 to 10 dB above the trip.
+
+## 6. Behavioural model and sequencer layout
+
+The Verilog-A envelope model, its fit and comparison bench, the long burst record of `make burst` and the sequencer's OpenROAD flow are not built in this revision. Their rows stand in signoff/pending as listed below, and are filled in when the parts are built.
+
+| Item | Row or target | Limit | Status |
+|------|---------------|-------|--------|
+| Model Psat against the transistors at the same corner | model | at most 0.5 dB | not built in this revision |
+| Long duty-cycled burst record on the model | make burst | | not built in this revision |
+| Planted circuit fault that moves a figure of the model | fault-circuit-model | | not built in this revision |
+| Worst setup slack at the slow corner, 5% derate | setup_slack | at least 0 ns | not built in this revision |
+| Worst hold slack at the fast corner, 5% derate | hold_slack | at least 0 ns | not built in this revision |
+| Violations after detailed routing | route | 0 | not built in this revision |
+| Planted logic fault | fault-logic | | not built in this revision |
+
+## 7. CPU cost of the benches
+
+The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A, where every core of the 8-core machine was busy. Run A took about 45 minutes of wall time and 264 CPU-minutes, over the 30-minute aim of CI.
+
+| Bench                             | Runs in run A                             | CPU per run, least to most |
+|-----------------------------------|-------------------------------------------|----------------------------|
+| psat                              | 4, and 4 in the stack's configuration     | 13 to 21 s                 |
+| wakeup                            | 4                                         | 685 to 1,113 s             |
+| offstate                          | 1, and 1 in the switch's configuration    | 125 s                      |
+| stress                            | 2                                         | 890 to 951 s               |
+| trip                              | 64                                        | 74 to 257 s (mean 136 s)   |
+| stability                         | 4                                         | 1 s                        |
+| chain                             | 4                                         | 507 to 586 s               |
+| reference_loop, reference_start   | 4 each                                    | 2 s, 13 to 28 s            |
+| sequencer                         | 1                                         | 0.1 s                      |
+
+The trip bench misses its aim of 60 s a run, and the trip and edge benches, which carry the synthesised sequencer as transistors, hold most of the time. On a 2-core machine a whole run is expected to take about 2.2 hours, over the 120-minute CI limit.
+
+The runs of this datasheet were made on a machine shared with other work, two runs at a time. Their CPU times are given below.
+
+| Run                                      | Runs | CPU per run         | CPU in all |
+|------------------------------------------|------|---------------------|------------|
+| D, psat over drive, four corners         | 28   | 20.8 to 30.8 s      | 694 s      |
+| D, psat over VDDPA, tt                   | 5    | 25.5 to 27.2 s      | 132 s      |
+| D, wakeup, tt                            | 1    | 1,099 s             | 1,099 s    |
+| E, trip, tt, two samples                 | 2    | 109.1 and 186.7 s   | 296 s      |
+
+## 8. Open items
+
+The rows below are open in signoff/pending, which CI prints. Each is given with its best figure.
+
+| Key | Status | Best figure | Reason |
+|---|---|---|---|
+| ridspa:spec:stability | missed | mu_min 0.32 (ff_hot) to 0.40 (ss_cold) at 22.5 to 23.5 GHz on the extracted core. Best worst-corner figure 0.44, first pre-driver cut, schematic with wire-load estimates | abs(S22) exceeds 1 near the carrier band while the chain is stable at 50 ohm. The negative conductance at D comes from the stack itself, and every passive fix that reached mu of 1 cost the 9 dBm row at ss_hot. 34 recorded attempts |
+| ridspa:spec:split_typ | missed | 1.30 at tt on the extracted core. Best figure that keeps every binding row 1.119 at tt | VG2 stays at 0.98 of VSW. Seven drain-rectifier forms to lift it above VDDPA failed. Three L_F and C2 moves on the extracted core reached 1.12 at tt with 9.22 dBm at ss_hot, and 1.06 only with 8.61 dBm, below the 9 dBm row |
+| ridspa:spec:trip | not measured on every sample | 3 sigma bands within 1.45 to 3.27 dBm over the samples that give a value (runs B and C) | In 6 of 64 samples of run A the PA drops out for about 1.5 ns at full drive, so the high bracket fails. The cause is most likely the bias block's FOOT or VGD level sense, and it is not mended |
+| ridspa:spec:strobe_settled | missed | 7.6 mV at tt, 11.3 at ss_hot, 23.4 at ss_cold, 0.07 at ff_hot. Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts, of which the MOS charge compensation on the gate line is kept. A ramp of the gate line under drive and the PA's own settling remain to be examined |
+| ridspa:spec:model | not built in this revision | | Section 6 |
+| ridspa:spec:setup_slack, hold_slack, route | not built in this revision | | Section 6 |
+| fault-circuit-model, fault-logic, make-burst | not built in this revision | | Section 6 |
+| ridspa_stack:lvs | tool | netgen match, unique, no property error (make lvs-stack) | signoff's LVS stops on the isolbox of the stack's schematic, so netgen with the kit's setup compares the extracted devices with the schematic in its stead |
