@@ -116,7 +116,7 @@ corners: signoff
 
 # Crossed corners, outside CI: each block's shortest bench once at each.
 CROSSED         := ss_cold_bcs ff_hot_low ff_hot_wcs ss_hot_bcs
-CROSSED_BENCHES := psat stability offstate trip
+CROSSED_BENCHES := psat stability offstate trip reference_loop reference_start
 
 crossed: setup all
 	mkdir -p build/crossed
