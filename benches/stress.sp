@@ -74,11 +74,13 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 .options method=trap reltol=1e-3
 .save v(xdut.d) v(xdut.mid) v(xdut.xstk.g1) v(xdut.xstk.g2) v(en)
 + v(xdut.drv) v(xdut.xdrv.gm) v(xdut.xdrv.sf) v(xdut.pdrv) v(xdut.xdrv.gp) v(xdut.xdrv.sp)
++ v(xdut.xdet.tap) v(xdut.vdet) v(vdd)
 
 .control
 tran 0.5p 42.5n 0 1p
 wrdata stress.dat v(xdut.d) v(xdut.mid) v(xdut.xstk.g1) v(xdut.xstk.g2) v(en)
 + v(xdut.drv) v(xdut.xdrv.gm) v(xdut.xdrv.sf) v(xdut.pdrv) v(xdut.xdrv.gp) v(xdut.xdrv.sp)
++ v(xdut.xdet.tap) v(xdut.vdet) v(vdd)
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 

@@ -182,8 +182,10 @@ changes were built. The table gives each finding and the run that covers it.
        measure from EN; a burst whose last two windows differ by more than
        0.05 dB has no figure.
      - wakeup row; pytest cases of a drooping burst and of each burst's own
-       figure. Of the 16 mismatch samples at ss_cold, 5 were run once on an
-       earlier commit (README, section 6); the record is not complete.
+       figure; 16 mismatch samples at ss_cold run once outside CI (README,
+       section 6). The edge benches run the synthesised gate-level netlist in
+       d_cosim with the netlist's own output cells as transistors (design
+       note on the cost of the edge benches).
    * - L6
      - serious
      - The bias current follows VDD minus a threshold, which spreads the trip
@@ -221,9 +223,11 @@ changes were built. The table gives each finding and the run that covers it.
    * - L11
      - serious
      - The trip bench held 86 % of CI's CPU time.
-     - Probe reads without a strobe locate the zero of VDET - VREF, bracket
-       reads stop early, and only reads near the turn run long.
-     - cpu_s printed by the trip bench; README CPU table.
+     - Probe reads without a strobe locate the zero of VDET - VREF, every
+       flagged read pauses 0.5 ns after the strobe and runs on only while the
+       comparator or FLAG has not settled.
+     - cpu_s printed by the trip bench; README CPU table. The 60 s aim is
+       missed (README, section 5).
    * - L12
      - serious
      - 13 of 24 deliberate slips in the measurement code passed pytest.

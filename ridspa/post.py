@@ -176,8 +176,15 @@ DRIVER_PAIRS = {
 }
 
 
+# Detector follower: drain VDD, gate TAP, source VDET, body VSS
+DETECTOR_PAIRS = {
+    "dg": ("vdd", "tap"), "ds": ("vdd", "vdet"), "gs": ("tap", "vdet"),
+    "gb": ("tap", "vss"), "sb": ("vdet", "vss"),
+}
+
+
 def stress():
-    names = ["d", "mid", "g1", "g2", "en", "drv", "gm", "sf", "pdrv", "gp", "sp"]
+    names = ["d", "mid", "g1", "g2", "en", "drv", "gm", "sf", "pdrv", "gp", "sp", "tap", "vdet", "vdd"]
     time, v = data("stress.dat", names)
     v["vss"] = np.zeros_like(time)
     falls = edges(time, v["en"], False)
@@ -194,6 +201,11 @@ def stress():
     driver_name, driver_value = worst(driver)
     emit("driver_vpeak_v", driver_value)
     print(f"worst driver pair: {driver_name}")
+
+    detector = {name: float(np.max(np.abs(v[high] - v[low]))) for name, (high, low) in DETECTOR_PAIRS.items()}
+    detector_name, detector_value = worst(detector)
+    emit("detector_vpeak_v", detector_value)
+    print(f"worst detector follower pair: {detector_name}")
 
     rises = edges(time, v["en"], True)
     gap_end = min((rise for rise in rises if rise > falls[0]), default=None)

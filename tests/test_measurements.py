@@ -130,9 +130,13 @@ def stress_record(folder):
         "drv": 1.2 + 0.9 * wave * on, "gm": 0.9 - 0.4 * wave * on, "sf": 0.05 * on,
         "pdrv": 1.2 + 0.5 * wave * on, "gp": 0.9 - 0.2 * wave * on, "sp": 0.03 * on,
     }
+    detector = {"tap": 0.55 + 0.70 * np.sin(2 * math.pi * 1e9 * time + 1.0) * on,
+                "vdet": 0.05 + 0.35 * on, "vdd": 1.2 + 0.02 * wave}
     write_columns(folder / "stress.dat", time,
-                  [nodes["d"], nodes["mid"], nodes["g1"], nodes["g2"], enable] + list(driver.values()))
+                  [nodes["d"], nodes["mid"], nodes["g1"], nodes["g2"], enable]
+                  + list(driver.values()) + list(detector.values()))
     nodes.update(driver)
+    nodes.update(detector)
     nodes["vss"] = np.zeros_like(time)
     return time, nodes
 
@@ -161,6 +165,16 @@ def test_stress_reads_the_driver_devices_apart(run_folder, capsys):
     assert values["driver_vpeak_v"] == pytest.approx(expected, rel=1e-3)
     stacked = max(np.max(np.abs(nodes[high] - nodes[low])) for high, low in PAIRS.values())
     assert values["vpeak_v"] == pytest.approx(stacked, rel=1e-3)
+
+
+def test_stress_reads_the_detector_follower_apart(run_folder, capsys):
+    time, nodes = stress_record(run_folder)
+    assert post.main(["stress"]) == 0
+    values = figures(capsys)
+    pairs = [("vdd", "tap"), ("vdd", "vdet"), ("tap", "vdet"), ("tap", "vss"), ("vdet", "vss")]
+    expected = max(np.max(np.abs(nodes[high] - nodes[low])) for high, low in pairs)
+    assert expected == pytest.approx(np.max(np.abs(nodes["vdd"] - nodes["tap"])), rel=1e-6)
+    assert values["detector_vpeak_v"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_stress_reads_the_dc_held_in_the_gap(run_folder, capsys):

@@ -66,12 +66,16 @@ Other targets are listed below.
 | `make size STACK=2 F0=24.125e9` | the Class-E sizing, which prints the schematic's point and the best point it finds |
 | `make fit` | the device and driver fit that the sizing reads |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
-| `make rtl-test` | the sequencer testbench in Icarus |
+| `make model` | compiles the Verilog-A envelope model with OpenVAF |
+| `make burst` | a radar frame of 64 chirps on the model at each supply end, outside CI |
+| `make flow` | places and routes the sequencer with the kit's OpenROAD flow and times it at the slow and fast corners |
+| `make plots` | the datasheet's curves from sweeps through `signoff sim`, outside CI |
+| `make rtl-test` | the sequencer's reset testbench in Icarus |
 | `make lock` | copies the locked limits |
 
 ## 4. Tools
 
-The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE code models and libngspice, xschem, Magic, Netgen, KLayout with its Python module (the interpreter in PYTHON_EXE), Icarus Verilog 13, Yosys with its SystemVerilog reader, GNU make, Python 3.11 and `signoff`, the sign-off command. These come with the machine image. numpy, scipy and pytest are installed from PyPI by `make setup`, and every one of them was served. matplotlib is not used: the one picture (doc/core_layout.png, made by layout/plot_core.py) is drawn with KLayout's Python module.
+The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE code models and libngspice, xschem, Magic, Netgen, KLayout with its Python module (the interpreter in PYTHON_EXE), Icarus Verilog 13, Yosys with its SystemVerilog reader, OpenVAF, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, GNU make, Python 3.11 and `signoff`, the sign-off command. These come with the machine image. numpy, scipy, pytest and matplotlib are installed from PyPI by `make setup`, and every one of them was served. matplotlib draws the datasheet's curves (doc/plots.py) and the burst record, and the picture of the core (doc/core_layout.png, made by layout/plot_core.py) is drawn with KLayout's Python module.
 
 ## 5. CPU time
 
@@ -111,9 +115,11 @@ The folders hold the following.
 | spice | the coil model and the hand-written analog top |
 | layout | the Magic script of the core, its GDS finishing, extraction and picture |
 | rtl | the self-test sequencer and its synthesis script |
-| benches | ngspice decks, the trip search and the crossed-corner configuration |
+| flow | the OpenROAD flow configuration, constraints and timing script of the sequencer |
+| model | the Verilog-A envelope model |
+| benches | ngspice decks, the trip search, the model fit, the sequencer and flow benches, the burst record and the crossed-corner configuration |
 | ridspa | the measurement package that reads the bench data |
 | sizing | the device fit and the Class-E sizing |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest tests, the sequencer testbench, the planted faults and test netlists |
-| doc | the design review table, the design notes and the picture of the core |
+| doc | the datasheet with its curves and their script, the design review table, the design notes and the picture of the core |
