@@ -101,8 +101,8 @@ The records below were run once outside CI.
 
 | Record | Run | Result |
 |---|---|---|
-| Crossed corners | `signoff sim benches/crossed.toml` for psat and stability on commit 07a9884 and offstate on commit 7c2c825 | see the design note on crossed corners |
-| Wake-up at ss_cold over mismatch | `signoff sim ... wakeup --corner ss_cold --samples 16` on commit ae3715a, stopped after 5 samples | 6.86 to 7.36 ns over the 5 finished samples; the 16-sample record was not completed, and the kick compensation added later moved the nominal figure from 7.11 to 8.06 ns |
+| Crossed corners | `signoff sim benches/crossed.toml` for psat and stability on commit 07a9884, offstate on commit 7c2c825, trip, reference_loop and reference_start on commit 812a601 | see the design note on crossed corners |
+| Wake-up at ss_cold over mismatch | `signoff sim signoff/ridspa.toml wakeup --corner ss_cold --samples 16 -j 3` on commit 812a601 | 7.90 to 8.39 ns over the 16 samples (mean 8.16 ns, sigma 0.13 ns), against 8.15 ns without mismatch; 198 to 229 s of CPU a run |
 | Sizing against the psat bench | `make size` against `signoff sim psat` at tt and ss_hot | Psat within 0.23 dB at both, PAE 3.3 points low at tt and 1.5 points low at ss_hot (design note on the sizing model) |
 
 ## 7. Repository

@@ -13,7 +13,7 @@ The locked corners pair slow devices with worst-case passives and a low supply, 
 
 ## 2. Results
 
-The figures below come from `signoff sim benches/crossed.toml` on the present netlists: psat and stability on commit 07a9884, offstate on commit 7c2c825 (the bias with its kick compensation; psat, stability and the off state do not depend on the compensation devices beyond their gate capacitance). The trip bench was not run at these corners.
+The figures below come from `signoff sim benches/crossed.toml` on the present netlists: psat and stability on commit 07a9884, offstate on commit 7c2c825 (the bias with its kick compensation; psat, stability and the off state do not depend on the compensation devices beyond their gate capacitance).
 
 | Corner | Psat (dBm) | PAE (%) | PDC (mW) | Split | mu_min | Off-state current (uA) |
 |---|---|---|---|---|---|---|
@@ -22,6 +22,15 @@ The figures below come from `signoff sim benches/crossed.toml` on the present ne
 | ff_hot_wcs | 12.83 | 21.09 | 86.3 | 1.086 | 0.332 at 22.5 GHz | 2.16 |
 | ss_hot_bcs | 10.49 | 17.85 | 57.1 | 1.527 | 0.356 at 23.5 GHz | 1.80 |
 
+The trip bench (without mismatch) and the bias block's two reference benches ran on commit 812a601, with the latched bias senses.
+
+| Corner | Trip (dBm) | Reference phase margin (deg) | Reference start (us) |
+|---|---|---|---|
+| ss_cold_bcs | 2.589 | 84.42 | 21.24 |
+| ff_hot_low | 3.153 | 88.49 | 74.30 |
+| ff_hot_wcs | 2.898 | 90.98 | 53.49 |
+| ss_hot_bcs | 3.158 | 87.36 | 76.65 |
+
 ## 3. Outcome
 
-Every block that these benches reach works at the crossed corners, and every binding row that they print is met: Psat at least 10.49 dBm, PAE at least 17.85 %, the off-state current at most 2.93 uA. mu stays below 1 at every crossed corner as at the locked ones (row stability, in signoff/pending). No case needed a new row. The trip point, the wake-up and the stress were not run at these corners.
+Every block that these benches reach works at the crossed corners, and every binding row that they print is met: Psat at least 10.49 dBm, PAE at least 17.85 %, the off-state current at most 2.93 uA, the trip point within 2.59 to 3.16 dBm, the reference's phase margin at least 84.4 degrees and its start at most 76.7 us. mu stays below 1 at every crossed corner as at the locked ones (row stability, in signoff/pending). No case needed a new row. The wake-up and the stress were not run at these corners.
