@@ -15,9 +15,10 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlists rtl fit size typ corners crossed signoff test lock clean core layout pex lvs-stack
+.PHONY: all setup netlists rtl fit size typ corners crossed signoff test lock clean core layout pex lvs-stack \
+        model burst
 
-all: netlists rtl core
+all: netlists rtl core model
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -93,6 +94,18 @@ lvs-stack: netlists core
 	    > build/layout/extract/ridspa_stack/lvs.log 2>&1
 	grep -q 'Circuits match uniquely' build/layout/extract/ridspa_stack/lvs.out
 	! grep -q 'Property errors were found' build/layout/extract/ridspa_stack/lvs.out
+
+# -----------------------------------------------------------------------------
+# Envelope model
+# -----------------------------------------------------------------------------
+
+MODEL_OSDI := build/model/ridspa_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ridspa.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # -----------------------------------------------------------------------------
 # Sizing
