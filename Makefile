@@ -16,7 +16,7 @@ export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
 .PHONY: all setup netlists rtl fit size typ corners crossed signoff test lock clean core layout pex lvs-stack \
-        model burst
+        model model-envelope burst
 
 all: netlists rtl core model
 
@@ -106,6 +106,14 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/ridspa.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# Envelope and detector defaults of the model, from transistor runs at tt
+model-envelope: setup all
+	signoff sim benches/model_envelope.toml envelope --corner tt --out build/model/envelope
+
+# A radar frame on the model at each supply end, outside CI
+burst: setup model
+	$(PYTHON) benches/burst.py
 
 # -----------------------------------------------------------------------------
 # Sizing

@@ -62,7 +62,7 @@ n1   rfin rfout vddpa vdd 0 pa_on det_on vdet vref fitted
 .control
 pre_osdi {osdi}
 tran 5p {stop} 0 20p
-wrdata {data} v(rfout) v(vdet) v(vref)
+wrdata {data} v(rfout) v(vdet) v(vref) i(vpa)
 .endc
 .end
 """
@@ -136,17 +136,25 @@ class Record:
                               for centre in self.centres])
         self.vref = np.array([mean_over(time, vectors["vref"], centre - half, centre + half)
                               for centre in self.centres])
+        self.ipa = np.array([-mean_over(time, vectors["ipa"], centre - half, centre + half)
+                             for centre in self.centres])
         self.output_db = relative_db(self.centres, amplitudes, self.pa_fall)
 
-    def residuals(self, centres, amplitude, vdet, vref):
+    def residuals(self, centres, amplitude, vdet, vref, ipa):
+        """Output in dB, VDET rise and fall, VREF, and the VDDPA current's fall.
+
+        The VDDPA current is compared only after the burst, because the
+        bypass charge at the enable edge is not part of the model.
+        """
         on = (self.centres > self.pa_rise) & (self.centres < self.pa_fall)
         after = self.centres >= self.pa_fall
         output = relative_db(centres, amplitude, self.pa_fall) - self.output_db
         rise = (normalised(vdet, on) - normalised(self.vdet, on))[on] / 0.1
         fall_model = vdet[after] - np.interp(self.pa_fall, centres, vdet)
         fall_record = self.vdet[after] - np.interp(self.pa_fall, self.centres, self.vdet)
+        current = (falling(centres, ipa, self.pa_fall) - falling(self.centres, self.ipa, self.pa_fall))[after]
         return np.concatenate([output, rise, (fall_model - fall_record) / VOLTS_PER_UNIT,
-                               (vref - self.vref)[on] / VOLTS_PER_UNIT])
+                               (vref - self.vref)[on] / VOLTS_PER_UNIT, current / 0.1])
 
 
 def relative_db(centres, amplitudes, before):
@@ -154,6 +162,11 @@ def relative_db(centres, amplitudes, before):
     settled = np.mean(amplitudes[(centres > before - 1e-9) & (centres < before)])
     ratio = np.maximum(np.asarray(amplitudes) / settled, 10 ** (FLOOR_DB / 20))
     return 20 * np.log10(ratio)
+
+
+def falling(centres, current, edge):
+    """Current against its level just before the burst ends."""
+    return current / np.interp(edge, centres, current)
 
 
 def normalised(values, inside):
@@ -172,9 +185,9 @@ def model_record(folder, record, params, setting):
         det_rise_end=record.det_rise + 10e-12, osdi=OSDI, stop=RECORD_STOP, data=data))
     with open(folder / "envelope_model.log", "w") as log:
         subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    time, vectors = read_wrdata(data, ["rfout", "vdet", "vref"])
-    return (record.centres, np.interp(record.centres, time, vectors["rfout"]),
-            np.interp(record.centres, time, vectors["vdet"]), np.interp(record.centres, time, vectors["vref"]))
+    time, vectors = read_wrdata(data, ["rfout", "vdet", "vref", "ipa"])
+    return (record.centres, *(np.interp(record.centres, time, vectors[name]) for name in ("rfout", "vdet", "vref")),
+            -np.interp(record.centres, time, vectors["ipa"]))
 
 
 def fit_envelope(folder, record, fixed, setting):

@@ -69,12 +69,21 @@ module ridspa_model(RFIN, RFOUT, VDDPA, VDD, VSS, PA_ON, DET_ON, VDET, VREF);
     parameter real logic_width     = 0.03         from (0:inf);
 
     real vin, vpa, vdd, pa_on, det_on, on, ssgain, saturation, linear, static_out, out;
-    real foot, enabled, sense, follow_drop, detector_on, detector_off, hold_target, replica_target;
+    real foot, enabled, sense, follow_drop, detector_on, detector_off, replica_target;
 
     analog function real charge;
         input target, level, width, resistance;
         real target, level, width, resistance;
         charge = 0.5 * ((target - level) + sqrt(pow(target - level, 2) + pow(width, 2))) / resistance;
+    endfunction
+
+    // With DET_ON low no sink runs, so a node charges up through its follower
+    // but falls back only by leakage.
+    analog function real relax;
+        input level, target, capacitance, resistance, tau;
+        real level, target, capacitance, resistance, tau;
+        relax = (level - target) * capacitance * (1 / tau + (1 / (resistance * capacitance) - 1 / tau)
+                                                  * `STEP(target - level, 0.005));
     endfunction
 
     analog function real settle;
@@ -133,18 +142,17 @@ module ridspa_model(RFIN, RFOUT, VDDPA, VDD, VSS, PA_ON, DET_ON, VDET, VREF);
         I(detector) <+ ddt(1e-12 * V(detector));
         sense = max(min(V(detector), 1.0), 0.0);
 
-        // The follower charges its node towards the tap peak, and the sink
-        // pulls it down at i_sink / c_hold. The target is raised by the drop
-        // that carries the sink current, so the settled level is exactly the
-        // fitted detector curve.
+        // With DET_ON high the follower charges its node towards the tap peak,
+        // and the sink pulls it down at i_sink / c_hold. The target is raised
+        // by the drop that carries the sink current, so the settled level is
+        // exactly the fitted detector curve.
         follow_drop = i_sink * r_rise - pow(0.01, 2) / (4 * i_sink * r_rise);
         detector_on = vdet_idle + vdet_knee * ln(cosh(vdet_gain * out / vdet_knee));
         detector_off = vdet_off + 0.02 * ln(1 + exp((detector_on - vdet_idle - vdet_off_drop) / 0.02));
-        hold_target = sense * (detector_on + follow_drop) + (1 - sense) * detector_off;
         I(hold) <+ ddt(c_hold * V(hold));
-        I(hold) <+ -charge(hold_target, V(hold), 0.01, r_rise);
-        I(hold) <+ sense * i_sink * tanh((V(hold) - vdet_off) / 0.01);
-        I(hold) <+ (1 - sense) * (V(hold) - vdet_off) * c_hold / tau_leak;
+        I(hold) <+ sense * (i_sink * tanh((V(hold) - vdet_off) / 0.01)
+                            - charge(detector_on + follow_drop, V(hold), 0.01, r_rise));
+        I(hold) <+ (1 - sense) * relax(V(hold), detector_off, c_hold, r_rise, tau_leak);
 
         // The replica gate starts high as its bias wakes, so VREF overshoots
         // and then falls at the sink's slew rate.
@@ -152,12 +160,12 @@ module ridspa_model(RFIN, RFOUT, VDDPA, VDD, VSS, PA_ON, DET_ON, VDET, VREF);
         I(kick_fast) <+ ddt(1e-12 * V(kick_fast));
         I(kick_slow) <+ settle(V(kick_slow), det_on, tau_kick_fall);
         I(kick_slow) <+ ddt(1e-12 * V(kick_slow));
-        replica_target = sense * (vref_idle + vref_vdd * (vdd - vdd_nominal) + follow_drop)
-                         + (1 - sense) * vref_off + vref_kick * max(V(kick_fast) - V(kick_slow), 0.0);
+        replica_target = vref_idle + vref_vdd * (vdd - vdd_nominal) + follow_drop
+                         + vref_kick * max(V(kick_fast) - V(kick_slow), 0.0);
         I(replica) <+ ddt(c_hold * V(replica));
-        I(replica) <+ -charge(replica_target, V(replica), 0.01, r_rise);
-        I(replica) <+ sense * i_sink * tanh((V(replica) - vref_off) / 0.01);
-        I(replica) <+ (1 - sense) * (V(replica) - vref_off) * c_hold / tau_leak;
+        I(replica) <+ sense * (i_sink * tanh((V(replica) - vref_off) / 0.01)
+                               - charge(replica_target, V(replica), 0.01, r_rise));
+        I(replica) <+ (1 - sense) * relax(V(replica), vref_off, c_hold, r_rise, tau_leak);
 
         I(VDET, VSS) <+ (V(VDET, VSS) - V(hold)) / r_follower;
         I(VREF, VSS) <+ (V(VREF, VSS) - V(replica)) / r_follower;
