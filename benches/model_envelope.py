@@ -97,10 +97,15 @@ def detector_points(transistors, vddpa, vdd):
     return np.array(amplitudes), np.array(levels), np.array(references)
 
 
+def follower(amplitudes, idle_level, gain, knee):
+    """Settled VDET against the output envelope, square-law low and linear high."""
+    return idle_level + np.sqrt((gain * np.asarray(amplitudes)) ** 2 + knee ** 2) - knee
+
+
 def detector_curve(amplitudes, levels, idle_level):
     def residuals(vector):
         gain, knee = vector
-        return idle_level + knee * np.log(np.cosh(gain * amplitudes / knee)) - levels
+        return follower(amplitudes, idle_level, gain, knee) - levels
 
     result = least_squares(residuals, [0.6, 0.2], bounds=([0.05, 0.01], [2.0, 2.0]))
     if not result.success:
@@ -223,9 +228,7 @@ def bench(session, folder, vddpa, vdd, fixed):
 
     transistors.settled(rated, STATIC_STOP, DETECTOR_OFF)
     vdet_low, vref_off = window_means(transistors, ["vdet", "vref"])
-    reading_level = amplitudes[-1]
-    detector_on = vdet_idle + detector["vdet_knee"] * math.log(math.cosh(detector["vdet_gain"] * reading_level
-                                                                         / detector["vdet_knee"]))
+    detector_on = float(follower(amplitudes[-1], vdet_idle, detector["vdet_gain"], detector["vdet_knee"]))
     params = {**fixed, **detector, "vdet_idle": vdet_idle, "vdet_off": vdet_off, "vref_idle": vref_idle,
               "vref_vdd": vref_vdd, "vref_off": vref_off, "vdet_off_drop": detector_on - vdet_low - vdet_off,
               "idd_detector": idd_on - idd_off, "c_hold": HOLD_CAP}
@@ -238,6 +241,9 @@ def bench(session, folder, vddpa, vdd, fixed):
     print(model_card(params, (vddpa, vdd)), end="")
     print(f"envelope_fit_rms = {error:.4f}")
     print(f"trip_static_dbm = {zero_crossing_dbm(amplitudes, levels - references):.3f}")
+    for amplitude, level in zip(amplitudes, levels):
+        fitted = float(follower(amplitude, vdet_idle, detector["vdet_gain"], detector["vdet_knee"]))
+        print(f"detector fit: envelope {amplitude:.4f} V, VDET {level:.4f} V, fitted {fitted:.4f} V")
     for name, value in params.items():
         if name not in fixed:
             print(f"fit_{name} = {value:.5g}")

@@ -147,7 +147,7 @@ module ridspa_model(RFIN, RFOUT, VDDPA, VDD, VSS, PA_ON, DET_ON, VDET, VREF);
         // by the drop that carries the sink current, so the settled level is
         // exactly the fitted detector curve.
         follow_drop = i_sink * r_rise - pow(0.01, 2) / (4 * i_sink * r_rise);
-        detector_on = vdet_idle + vdet_knee * ln(cosh(vdet_gain * out / vdet_knee));
+        detector_on = vdet_idle + sqrt(pow(vdet_gain * out, 2) + pow(vdet_knee, 2)) - vdet_knee;
         detector_off = vdet_off + 0.02 * ln(1 + exp((detector_on - vdet_idle - vdet_off_drop) / 0.02));
         I(hold) <+ ddt(c_hold * V(hold));
         I(hold) <+ sense * (i_sink * tanh((V(hold) - vdet_off) / 0.01)
