@@ -16,56 +16,68 @@ module ridspa_model(RFIN, RFOUT, VDDPA, VDD, VSS, PA_ON, DET_ON, VDET, VREF);
     // -------------------------------------------------------------------------
     // Compression curve and supply currents, tt fit
     // -------------------------------------------------------------------------
-    // signoff sim signoff/ridspa.toml model --corner tt, commit d53ddc8
+    // Fitted by signoff sim signoff/ridspa.toml model --corner tt on commit
+    // df6cd3e. The off currents are the offstate bench's at tt on commit
+    // d53ddc8 (its VDD figure holds the sequencer in reset, and its VDDPA
+    // figure, -0.7 nA, is taken as zero). idd_detector is from make
+    // model-envelope on commit 66074d6.
     parameter real vddpa_nominal   = 1.4          from (0:inf);
     parameter real vdd_nominal     = 1.2          from (0:inf);
-    parameter real gain            = 18.667       from (0:inf);
-    parameter real gain_vdd        = 1.1756;
-    parameter real vsat            = 1.3482       from (0:inf);
-    parameter real vsat_vddpa      = 0.96657;
-    parameter real sharpness       = 0.96812      from (0:inf);
-    parameter real ipa_idle        = 25.163e-3;
-    parameter real ipa_vddpa       = 17.595e-3;
-    parameter real ipa_output      = 2.7777e-3;
-    parameter real idd_idle        = 23.801e-3;
-    parameter real idd_vdd         = 19.263e-3;
-    parameter real idd_drive       = 16.405e-3;
+    parameter real gain            = 18.743       from (0:inf);
+    parameter real gain_vdd        = 1.1731;
+    parameter real vsat            = 1.3505       from (0:inf);
+    parameter real vsat_vddpa      = 0.96847;
+    parameter real sharpness       = 0.96166      from (0:inf);
+    parameter real ipa_idle        = 25.063e-3;
+    parameter real ipa_vddpa       = 17.321e-3;
+    parameter real ipa_output      = 2.8988e-3;
+    parameter real idd_idle        = 23.791e-3;
+    parameter real idd_vdd         = 19.299e-3;
+    parameter real idd_drive       = 16.667e-3;
     parameter real drive_knee      = 0.15         from (0:inf);
     parameter real ipa_off         = 0.0;
     parameter real idd_off         = 1.17e-6;
-    parameter real idd_detector    = 36.8e-6;
+    parameter real idd_detector    = 32.45e-6;
 
     // -------------------------------------------------------------------------
     // Enable envelope, tt fit
     // -------------------------------------------------------------------------
-    parameter real tau_supply_on   = 1.0e-9       from (0:inf);
-    parameter real tau_supply_off  = 0.3e-9       from (0:inf);
-    parameter real tau_bias_on     = 1.5e-9       from (0:inf);
-    parameter real tau_bias_off    = 0.3e-9       from (0:inf);
+    // Fitted by make model-envelope on commit 66074d6 to a burst record on
+    // transistors at 0 dBm (enable edge, 10 ns on, 6 ns off)
+    parameter real tau_supply_on   = 0.611e-9     from (0:inf);
+    parameter real tau_supply_off  = 1.783e-9     from (0:inf);
+    parameter real tau_bias_on     = 1.460e-9     from (0:inf);
+    parameter real tau_bias_off    = 5.796e-9     from (0:inf);
     parameter real foot_level      = 0.9          from (0:1);
     parameter real foot_width      = 0.01         from (0:inf);
-    parameter real tau_output      = 0.2e-9       from (0:inf);
+    parameter real tau_output      = 0.298e-9     from (0:inf);
 
     // -------------------------------------------------------------------------
     // Detector and replica, tt fit
     // -------------------------------------------------------------------------
-    parameter real vdet_idle       = 0.036;
-    parameter real vdet_gain       = 0.63         from (0:inf);
-    parameter real vdet_knee       = 0.19         from (0:inf);
-    parameter real vdet_off        = 0.021;
-    parameter real vdet_off_drop   = 0.219;
-    parameter real vref_idle       = 0.1995;
-    parameter real vref_vdd        = 0.031;
-    parameter real vref_off        = 0.027;
-    parameter real vref_kick       = 0.6;
-    parameter real tau_kick_rise   = 0.3e-9       from (0:inf);
-    parameter real tau_kick_fall   = 1.5e-9       from (0:inf);
-    parameter real tau_detector    = 1.0e-9       from (0:inf);
+    // Fitted by make model-envelope on commit 66074d6. vref_idle is the
+    // replica level there (0.19899 V) lowered by 7.0 mV, so that VDET - VREF
+    // crosses zero at 2.65 dBm, the mean trip of 15 mismatch samples of
+    // signoff sim signoff/ridspa.toml trip --corner tt on commit d53ddc8.
+    // tau_leak was not measured and only sets how slowly the nodes fall with
+    // DET_ON low. r_follower is 1/gm of a follower at its 13 uA sink current.
+    parameter real vdet_idle       = 0.03627;
+    parameter real vdet_gain       = 0.63695      from (0:inf);
+    parameter real vdet_knee       = 0.16175      from (0:inf);
+    parameter real vdet_off        = 0.02138;
+    parameter real vdet_off_drop   = 0.2412;
+    parameter real vref_idle       = 0.19196;
+    parameter real vref_vdd        = 0.03227;
+    parameter real vref_off        = 0.02675;
+    parameter real vref_kick       = 0.9793;
+    parameter real tau_kick_rise   = 3.6e-12      from (0:inf);
+    parameter real tau_kick_fall   = 0.987e-9     from (0:inf);
+    parameter real tau_detector    = 21e-12       from (0:inf);
     parameter real c_hold          = 200e-15      from (0:inf);
-    parameter real r_rise          = 1.5e3        from (0:inf);
-    parameter real i_sink          = 12.4e-6      from [0:inf);
+    parameter real r_rise          = 2154         from (0:inf);
+    parameter real i_sink          = 12.96e-6     from [0:inf);
     parameter real tau_leak        = 1.0e-6       from (0:inf);
-    parameter real r_follower      = 2.0e3        from (0:inf);
+    parameter real r_follower      = 2.6e3        from (0:inf);
     parameter real logic_width     = 0.03         from (0:inf);
 
     real vin, vpa, vdd, pa_on, det_on, on, ssgain, saturation, linear, static_out, out;
