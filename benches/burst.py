@@ -148,7 +148,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     print(f"frame: {CHIRPS} chirps of {1e6 * CHIRP_ON:g} us on and {1e6 * CHIRP_GAP:g} us off, "
-          f"{1e3 * frame_length():.4f} ms, drive {DRIVE_DBM:g} dBm present throughout")
+          f"{1e3 * (frame_length() - LEAD):.3f} ms after a {1e6 * LEAD:g} us lead, "
+          f"drive {DRIVE_DBM:g} dBm present throughout")
     records = {}
     try:
         for vddpa, vdd in SUPPLY_ENDS:

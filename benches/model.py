@@ -20,15 +20,17 @@ from ridspa.waveform import (available_dbm, harmonic, mean_over, read_wrdata,  #
                              settled_power)
 
 CARRIER = 24.125e9
-WINDOW_PERIODS = 24
 DRIVE_TOLERANCE_DB = 0.05
 SUPPLY_TOLERANCE_V = 1e-6
 
-# The comparison run is the psat bench's own record. The fit runs stop 1.5 ns
-# earlier, which reads about 0.02 dB high at tt, because the output still
-# drifts slowly as the top-gate bias settles.
+# The comparison run is the psat bench's own record and window. The fit runs
+# stop 1.5 ns earlier and read half windows, as the trip bench does, because
+# the output still drifts slowly as the top-gate bias settles, faster where
+# the drive or the load differs from the design.
 COMPARISON_STOP = "4n"
+COMPARISON_PERIODS = 24
 FIT_STOP = "2.5n"
+FIT_PERIODS = 12
 MODEL_STOP = 30e-9
 MODEL_EDGE = 1e-9
 MODEL_WINDOW = 2e-9
@@ -119,11 +121,11 @@ class Transistors:
                 raise MeasurementError(f"{name} is {vectors[name][-1]:.6f} V, not the {value:.6f} V set")
         return time, vectors
 
-    def settled(self, setting, stop, controls=None):
+    def settled(self, setting, stop, periods, controls=None):
         time, vectors = self.run(setting, stop, controls)
-        pout_dbm, start, _ = settled_power(time, vectors["rfout"], CARRIER, WINDOW_PERIODS)
-        end = start + WINDOW_PERIODS / CARRIER
-        drive_dbm = available_dbm(abs(harmonic(time, vectors["rfsrc"], CARRIER, start, WINDOW_PERIODS)))
+        pout_dbm, start, _ = settled_power(time, vectors["rfout"], CARRIER, periods)
+        end = start + periods / CARRIER
+        drive_dbm = available_dbm(abs(harmonic(time, vectors["rfsrc"], CARRIER, start, periods)))
         if abs(drive_dbm - setting.drive_dbm) > DRIVE_TOLERANCE_DB:
             raise MeasurementError(f"the drive is {drive_dbm:.3f} dBm available, not {setting.drive_dbm} dBm")
         reading = Reading(setting, pout_dbm,
@@ -187,8 +189,8 @@ def bench(session, folder, vddpa, vdd):
     nominal = (vddpa, vdd)
     transistors = Transistors(session, folder)
 
-    fit_readings = [transistors.settled(setting, FIT_STOP) for setting in fit_settings]
-    reference = transistors.settled(comparison, COMPARISON_STOP)
+    fit_readings = [transistors.settled(setting, FIT_STOP, FIT_PERIODS) for setting in fit_settings]
+    reference = transistors.settled(comparison, COMPARISON_STOP, COMPARISON_PERIODS)
 
     params = fit_compression(fit_readings, nominal)
     params.update(fit_currents(fit_readings, params, nominal))

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import CARRIER, DECK, OSDI, Transistors, model_card      # noqa: E402
+from model import CARRIER, COMPARISON_PERIODS, DECK, OSDI, Transistors, model_card  # noqa: E402
 from ridspa import MeasurementError                                  # noqa: E402
 from ridspa.modelfit import Setting, drive_volts                    # noqa: E402
 from ridspa.shared import Session                                    # noqa: E402
@@ -88,7 +88,7 @@ def idle(transistors, setting, controls):
 def detector_points(transistors, vddpa, vdd):
     amplitudes, levels, references = [], [], []
     for drive in DETECTOR_DRIVES_DBM:
-        reading = transistors.settled(Setting(drive, vddpa, vdd), STATIC_STOP, DETECTOR_ON)
+        reading = transistors.settled(Setting(drive, vddpa, vdd), STATIC_STOP, COMPARISON_PERIODS, DETECTOR_ON)
         vdet, vref = window_means(transistors, ["vdet", "vref"])
         amplitudes.append(math.sqrt(100 * 1e-3 * 10 ** (reading.pout_dbm / 10)))
         levels.append(vdet)
@@ -222,11 +222,11 @@ def bench(session, folder, vddpa, vdd, fixed):
 
     references_vdd = []
     for supply in (vdd - VDD_STEP, vdd + VDD_STEP):
-        transistors.settled(Setting(-20.0, vddpa, supply), STATIC_STOP, DETECTOR_ON)
+        transistors.settled(Setting(-20.0, vddpa, supply), STATIC_STOP, COMPARISON_PERIODS, DETECTOR_ON)
         references_vdd.append(window_means(transistors, ["vref"])[0])
     vref_vdd = (references_vdd[1] - references_vdd[0]) / (2 * VDD_STEP)
 
-    transistors.settled(rated, STATIC_STOP, DETECTOR_OFF)
+    transistors.settled(rated, STATIC_STOP, COMPARISON_PERIODS, DETECTOR_OFF)
     vdet_low, vref_off = window_means(transistors, ["vdet", "vref"])
     detector_on = float(follower(amplitudes[-1], vdet_idle, detector["vdet_gain"], detector["vdet_knee"]))
     params = {**fixed, **detector, "vdet_idle": vdet_idle, "vdet_off": vdet_off, "vref_idle": vref_idle,
