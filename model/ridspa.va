@@ -17,23 +17,23 @@ module ridspa_model(RFIN, RFOUT, VDDPA, VDD, VSS, PA_ON, DET_ON, VDET, VREF);
     // Compression curve and supply currents, tt fit
     // -------------------------------------------------------------------------
     // Fitted by signoff sim signoff/ridspa.toml model --corner tt on commit
-    // df6cd3e. The off currents are the offstate bench's at tt on commit
+    // 9b090f9. The off currents are the offstate bench's at tt on commit
     // d53ddc8 (its VDD figure holds the sequencer in reset, and its VDDPA
     // figure, -0.7 nA, is taken as zero). idd_detector is from make
     // model-envelope on commit 66074d6.
     parameter real vddpa_nominal   = 1.4          from (0:inf);
     parameter real vdd_nominal     = 1.2          from (0:inf);
-    parameter real gain            = 18.743       from (0:inf);
-    parameter real gain_vdd        = 1.1731;
-    parameter real vsat            = 1.3505       from (0:inf);
-    parameter real vsat_vddpa      = 0.96847;
-    parameter real sharpness       = 0.96166      from (0:inf);
-    parameter real ipa_idle        = 25.063e-3;
-    parameter real ipa_vddpa       = 17.321e-3;
-    parameter real ipa_output      = 2.8988e-3;
-    parameter real idd_idle        = 23.791e-3;
-    parameter real idd_vdd         = 19.299e-3;
-    parameter real idd_drive       = 16.667e-3;
+    parameter real gain            = 18.702       from (0:inf);
+    parameter real gain_vdd        = 1.1745;
+    parameter real vsat            = 1.3493       from (0:inf);
+    parameter real vsat_vddpa      = 0.96744;
+    parameter real sharpness       = 0.96512      from (0:inf);
+    parameter real ipa_idle        = 25.113e-3;
+    parameter real ipa_vddpa       = 17.461e-3;
+    parameter real ipa_output      = 2.8384e-3;
+    parameter real idd_idle        = 23.796e-3;
+    parameter real idd_vdd         = 19.273e-3;
+    parameter real idd_drive       = 16.515e-3;
     parameter real drive_knee      = 0.15         from (0:inf);
     parameter real ipa_off         = 0.0;
     parameter real idd_off         = 1.17e-6;
