@@ -3,7 +3,6 @@
 # burst.py   radar frame on the envelope model
 # =============================================================================
 import argparse
-import math
 import subprocess
 import sys
 from pathlib import Path

@@ -12,9 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ridspa import MeasurementError                                  # noqa: E402
-from ridspa.modelfit import (COMPRESSION, CURRENTS, Reading, Setting, compression,  # noqa: E402
-                             drive_volts, fit_compression, fit_currents, fit_worst, output_dbm,
-                             plan, psat_error_db)
+from ridspa.modelfit import (COMPRESSION, CURRENTS, Reading, compression, drive_volts,  # noqa: E402
+                             fit_compression, fit_currents, fit_worst, output_dbm, plan, psat_error_db)
 from ridspa.shared import Session                                    # noqa: E402
 from ridspa.waveform import (available_dbm, harmonic, mean_over, read_wrdata,  # noqa: E402
                              settled_power)
