@@ -9,15 +9,16 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG     := signoff/ridspa.toml
 LEAVES     := ridspa_driver ridspa_stack ridspa_g2bias ridspa_switch ridspa_gatedrv \
               ridspa_bias ridspa_detector ridspa_comparator
-BENCHES    := psat wakeup offstate stress trip stability chain reference_loop reference_start
+BENCHES    := psat wakeup offstate stress trip stability chain reference_loop reference_start model
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 export PDK PDK_ROOT
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlists rtl fit size typ corners crossed plots signoff test lock clean core layout pex lvs-stack
+.PHONY: all setup netlists rtl fit size typ corners crossed plots signoff test lock clean core layout pex lvs-stack \
+        model model-envelope burst
 
-all: netlists rtl core
+all: netlists rtl core model
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -93,6 +94,26 @@ lvs-stack: netlists core
 	    > build/layout/extract/ridspa_stack/lvs.log 2>&1
 	grep -q 'Circuits match uniquely' build/layout/extract/ridspa_stack/lvs.out
 	! grep -q 'Property errors were found' build/layout/extract/ridspa_stack/lvs.out
+
+# -----------------------------------------------------------------------------
+# Envelope model
+# -----------------------------------------------------------------------------
+
+MODEL_OSDI := build/model/ridspa_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ridspa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Envelope and detector defaults of the model, from transistor runs at tt
+model-envelope: setup all
+	signoff sim benches/model_envelope.toml envelope --corner tt --out build/model/envelope
+
+# A radar frame on the model at each supply end, outside CI
+burst: setup model
+	$(PYTHON) benches/burst.py
 
 # -----------------------------------------------------------------------------
 # Sizing
