@@ -51,6 +51,12 @@ build/xschem/%.spice: xschem/%.sch
 include rtl/rtl.mk
 
 # -----------------------------------------------------------------------------
+# Sequencer: placed and routed by the kit's OpenROAD flow
+# -----------------------------------------------------------------------------
+
+include flow/flow.mk
+
+# -----------------------------------------------------------------------------
 # Drawn core: Magic layout, kit layers, extraction and its sign-off
 # -----------------------------------------------------------------------------
 
