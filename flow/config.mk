@@ -11,7 +11,7 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(ROOT_DIR)/rtl/ridspa_selftest.sv
 export SDC_FILE      = $(FLOW_DIR)/ridspa_selftest.sdc
-export SEQUENCER_SDC    = $(FLOW_DIR)/ridspa_selftest.sdc
+export SEQUENCER_SDC = $(FLOW_DIR)/ridspa_selftest.sdc
 
 # -----------------------------------------------------------------------------
 # Corners
