@@ -166,8 +166,9 @@ def simulate(part, folder, header, netlist, supply):
                                 drive=drive, vddpa=part.vddpa, rtl=RTL_VVP, enable=part.enable,
                                 fault=part.fault or "* none", stop=f"{STOP * 1e9:g}n", data=data))
 
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=open(log, "w"), stderr=subprocess.STDOUT)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
     errors = [line for line in text.splitlines() if "rror" in line or "aborted" in line
               or "too small" in line]
