@@ -104,7 +104,7 @@ def test_stress_picks_the_worst_pair_in_both_orders(run_folder, capsys, swap):
     g2 = mid * 0.5 + 1.0
     enable = np.where(((time > 0.5e-9) & (time < 15.5e-9)) | ((time > 25.5e-9) & (time < 40.5e-9)), 1.2, 0.0)
     quiet = np.full_like(time, 0.5)
-    write_columns(run_folder / "stress.dat", time, [drain, mid, g1, g2, enable] + [quiet] * 6)
+    write_columns(run_folder / "stress.dat", time, [drain, mid, g1, g2, enable] + [quiet] * 9)
 
     assert post.main(["stress"]) == 0
     values = figures(capsys)
