@@ -94,12 +94,13 @@ def read_step(path, supply):
     if abs(vectors["decision"][-1]) < 0.8 * supply:
         raise Undecided(f"the comparator has not decided by the end of the read "
                                f"({vectors['decision'][-1]:.3f} V across its outputs)")
+    # OR above OD sets FLAG. A slow decision reaches the set-reset latch a few
+    # hundred ps later, so a FLAG between levels or still at its old level is
+    # not yet a reading.
     flag_level = vectors["flag"][-1]
     if 0.2 * supply < flag_level < 0.8 * supply:
-        raise MeasurementError(f"FLAG at {flag_level:.3f} V is not a logic level")
+        raise Undecided(f"FLAG at {flag_level:.3f} V is not a logic level")
     flag = int(flag_level > 0.5 * supply)
-    # OR above OD sets FLAG. A slow decision reaches the set-reset latch a few
-    # hundred ps later, so a FLAG still at its old level is not yet a reading.
     if flag != int(vectors["decision"][-1] < 0):
         raise Undecided(f"FLAG at {flag_level:.3f} V has not followed the comparator's "
                         f"decision ({vectors['decision'][-1]:.3f} V across its outputs)")

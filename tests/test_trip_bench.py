@@ -169,3 +169,30 @@ def test_bench_refuses_a_flag_against_the_decision(tmp_path):
             np.savetxt(path, data)
     with pytest.raises(MeasurementError, match="not followed"):
         trip_bench.search(Stuck(3.0, 3.0), tmp_path, SUPPLY)
+
+
+def test_bench_runs_on_while_flag_is_between_levels(tmp_path):
+    class Midway(StandIn):
+        """FLAG of the reads near the turn sits at half the supply until 6 ns."""
+
+        def write(self, path):
+            super().write(path)
+            if abs(float(output_dbm(self.drive)) - self.flag_turns_dbm) < 0.3:
+                data = np.loadtxt(path)
+                data[(data[:, 0] > 2.8e-9) & (data[:, 0] < 6e-9), 3] = 0.5 * SUPPLY
+                np.savetxt(path, data)
+    standin = Midway(3.0, 3.0)
+    trip, steps = trip_bench.search(standin, tmp_path, SUPPLY)
+    assert trip == pytest.approx(3.0, abs=0.05)
+    assert "resume" in standin.commands
+
+
+def test_bench_refuses_a_flag_left_between_levels(tmp_path):
+    class Midway(StandIn):
+        def write(self, path):
+            super().write(path)
+            data = np.loadtxt(path)
+            data[data[:, 0] > 2.8e-9, 3] = 0.5 * SUPPLY
+            np.savetxt(path, data)
+    with pytest.raises(MeasurementError, match="not a logic level"):
+        trip_bench.search(Midway(3.0, 3.0), tmp_path, SUPPLY)
