@@ -22,3 +22,7 @@ The second cause is in the trip bench. ss_cold sample 13, run again at 0 dBm wit
 The footer sense and the VGD sense now latch once they have released. A series pair of 0.5u/0.13u nMOS devices from SENSE to VSS, gated by FOOT and PA_ON, holds SENSE low until PA_ON falls, and the same pair gated by READY_D_B and PA_ON holds SENSE_D low. The pull-up of each sense node by its PA_ON pMOS resets the latch at the falling edge, so the next burst starts with the precharge again. With the latches, the tt sample 6 deck held 12.9 dBm (peak) from 0 to 5 ns and VG1 sagged to 0.662 V without effect, and ss_cold sample 6 read FLAG high at 11.2 dBm.
 
 The trip bench now takes a read only when FLAG agrees with the sign of the StrongARM's decision (OR above OD sets FLAG). A read whose FLAG has not yet followed pauses and runs on, as an undecided read does, and a FLAG that never follows is an error.
+
+## 4. A FLAG between levels at a pause
+
+In the CI run of commit 2c65de9, ss_hot sample 5 stopped with "FLAG at 0.753 V is not a logic level" on a read 0.08 dB from the turn. The read had paused at 3.1 ns while the set-reset latch was still switching. Such a read now runs on to the next stop as an undecided one does, and FLAG between levels fails the sample only at the last stop, 9 ns into the record.
