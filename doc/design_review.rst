@@ -218,8 +218,10 @@ changes were built. The table gives each finding and the run that covers it.
      - FLAG was unloaded and STROBE came from a buffer in the trip and chain
        benches.
      - FLAG carries the sequencer's mux2_1 and nor2b_1 inputs, and STROBE
-       comes from a kit flip-flop, in both benches.
-     - trip and chain benches.
+       comes from a kit flip-flop, in both benches. The stress bench prints
+       the detector follower's largest terminal pair.
+     - trip and chain benches; detector_vpeak_v of the stress bench, 2.25 V
+       between gate and drain at ff_hot and -40 C.
    * - L11
      - serious
      - The trip bench held 86 % of CI's CPU time.
@@ -249,7 +251,8 @@ changes were built. The table gives each finding and the run that covers it.
      - serious
      - A trip read costs about 15 s, so four reads pass 40 s.
      - Fewer and shorter reads, at most 60 s a run from a timed run.
-     - cpu_s of the trip bench; README CPU table.
+     - cpu_s of the trip bench; README CPU table. Missed: 110 to 264 s a
+       run in CI (design note on the cost of one trip read).
    * - P3
      - serious
      - The zero of VDET - VREF leaves out the comparator's own offset.

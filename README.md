@@ -22,29 +22,34 @@ The signal path and the self-test path are shown below. Coils are lumped models 
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit d2bec6d (a clean clone, 8 cores), whose netlists are those of the present commit; only the trip bench changed since, and its figures come from `signoff sim` runs of the present trip bench (three mismatch samples at tt and at ss_cold, two at ss_hot and ff_hot on the commit before). The stack and the switch are simulated from their extraction in every row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
+The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 2c65de9 (a clean clone, 8 cores), whose netlists are those of the present commit. In that run 3 of the 64 trip samples stopped on a FLAG caught between logic levels at one of the read's pauses (design note on the full-drive dropout). The trip bench was mended after it, and those three samples (ss_hot 5, ff_hot 2 and ss_cold 14) were run again with the present trip bench on the same decks and netlists; the trip figures below hold all 64. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
 | Saturated output power (psat, psat_drawn) | at least 9 dBm | 12.28 | 10.56 | 11.21 | 12.92 | 1.56 dB at ss_hot | met, extracted core |
 | PAE at Psat, driver and bias included | at least 12 % | 21.41 | 19.09 | 21.69 | 20.10 | 7.1 points at ss_hot | met |
 | DC power at Psat | at most 120 mW | 74.29 | | | | 45.7 mW | met |
-| Wake-up from EN through the sequencer, worse burst | at most 10 ns | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | met |
-| Wake-up of the first burst from empty caps | at most 10 ns | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | met |
-| Off-state current, both supplies, drive present, clock running | at most 5 uA | | | | 3.21 (3.33 in the switch's own configuration) | 1.67 uA | met |
+| Wake-up from EN through the sequencer, worse burst | at most 10 ns | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | met |
+| Wake-up of the first burst from empty caps | at most 10 ns | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | met |
+| Off-state current, both supplies, drive present, clock running | at most 5 uA | | | | 3.22 (3.33 in the switch's own configuration) | 1.68 uA | met |
 | Peak across any two terminals of M1 or M2 | at most 2.5 V | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | met |
-| Trip point, mean and 3 sigma of the mismatch samples | 0 to 6 dBm | 2.02 to 3.27 (3 samples) | 2.11 to 3.27 (2 samples) | 1.45 to 2.86 (3 samples) | 2.96 to 3.18 (2 samples) | 1.45 dB at ss_cold | missed: 6 of 64 samples give no value, pending |
+| Trip point, mean and 3 sigma of 16 mismatch samples | 0 to 6 dBm | 2.62 (1.90 to 3.33) | 2.76 (2.12 to 3.39) | 2.13 (1.38 to 2.89) | 3.15 (2.42 to 3.88) | 1.38 dB at ss_cold | met |
 | Self-test of the whole macro | pass | pass | pass | pass | pass | | met |
+| Model Psat against the transistors, magnitude | at most 0.5 dB | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | met, model against extracted core |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | missed, pending |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | missed, pending |
-| VDET - VREF, first strobe against 40 ns after the enable | at most 4 mV | 7.58 | 11.28 | 23.41 | 0.07 | 19.4 mV over at ss_cold | missed, pending |
+| VDET - VREF, first strobe against 40 ns after the enable | at most 4 mV | 19.62 | 11.27 | 21.37 | 16.20 | 17.4 mV over at ss_cold | missed, pending |
 | Reference loop phase margin | at least 45 deg | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | met |
-| Reference start from a VDD ramp | at most 100 us | 35.1 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | met |
-| Sequencer testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | | | | | met |
+| Reference start from a VDD ramp | at most 100 us | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | met |
+| Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | met |
+| Sequencer setup slack at the slow corner, 5 % derate | at least 0 ns | 5.384 | | | | 5.384 ns | met, routed |
+| Sequencer hold slack at the fast corner, 5 % derate | at least 0 ns | 0.147 | | | | 0.147 ns | met, routed |
+| Sequencer route violations | 0 | 0 | | | | | met, routed |
 | Psat and PAE at tt after extraction (stretch) | 12 dBm and 25 % | 12.28 and 21.41 | | | | | Psat met, PAE missed |
-| Model against the transistors, sequencer flow | | | | | | | not built, pending |
 
-The figures in parentheses are printed at corners where the row does not apply. The stack and the switch are drawn and simulated from their extraction in every row (the stack's own configuration repeats the psat row with the same figures, and the switch's the off-state row). DRC and netgen LVS pass on both drawn cells; signoff's LVS of the stack stops on the schematic's isolbox and stands in signoff/pending with its own netgen check (make lvs-stack), which matches. The planted circuit fault (the top-gate divider with its resistor sizes swapped) is caught by the psat row, and the layout fault (the switch's well taps on the wrong bus) by LVS. In 6 of the 64 mismatch samples of the trip bench the PA drops out for about 1.5 ns at full drive, so those samples give no trip point (signoff/pending). The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.20 V at -40 C and 1.31 V at 85 C (stress bench, ff_hot), under 1.32 V, and the driver's peak is 2.05 V.
+The figures in parentheses are printed at corners where the row does not apply. The stack's own configuration repeats the psat row with the same figures, and the switch's the off-state row. DRC and netgen LVS pass on both drawn cells; signoff's LVS of the stack stops on the schematic's isolbox and stands in signoff/pending with its own netgen check (make lvs-stack), which matches. The sequencer rows run once, at no SPICE corner: the testbench runs the RTL in d_cosim around the envelope model (with its tt fit) and the transistor comparator, and the flow times the routed sequencer at its own slow and fast Liberty corners.
+
+Four planted faults are caught: the top-gate divider with its resistor sizes swapped and the feed and output coil values swapped (both by the psat row; on a faulty copy at ss_hot, the second moved the model bench's fitted Psat from 10.55 to 5.91 dBm, design note on the envelope model), the on-state sample taken in the state that raises STROBE (by the sequencer testbench), and the switch's well taps on the wrong bus (by LVS). The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.17 V at -40 C and 1.24 V at 85 C (stress bench, ff_hot), under 1.32 V. The peak across the pre-driver and driver devices is 2.21 V and across the detector follower 2.25 V (its gate to drain, at -40 C), both under 2.5 V.
 
 ## 3. Getting started
 
@@ -79,21 +84,24 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 
 ## 5. CPU time
 
-The table gives the CPU time of each bench, read from its own cpu_s print in the CI run of commit d2bec6d on 8 cores, where every core was busy. That run took about 45 minutes of wall time and 264 CPU-minutes, which is over the 30-minute aim; the trip bench and the two edge benches, which carry the synthesised sequencer as transistors, hold most of it.
+The table gives the CPU time of each bench, read from its own cpu_s print in the CI run of commit 2c65de9 on 8 cores, where every core was busy for most of the run. That run took 2,997 s (50 minutes) of wall time and 282 CPU-minutes, which misses the 30-minute aim. The trip bench holds 61 % of the CPU time, and in that run the four chain runs started last and set the end; the benches are now listed longest first, so that they start first.
 
 | Bench | Runs | CPU per run, least to most |
 |---|---|---|
-| psat | 4, and 4 in the stack's configuration | 13 to 21 s |
-| wakeup | 4 | 685 to 1,113 s |
-| offstate | 1, and 1 in the switch's configuration | 125 s |
-| stress | 2 | 890 to 951 s |
-| trip | 64 | 74 to 257 s (mean 136 s) |
-| stability | 4 | 1 s |
-| chain | 4 | 507 to 586 s |
-| reference_loop, reference_start | 4 each | 2 s, 13 to 28 s |
-| sequencer | 1 | 0.1 s |
+| chain | 4 | 744 to 855 s |
+| trip | 64 | 110 to 264 s (mean 168 s) |
+| wakeup | 4 | 195 to 230 s |
+| stress | 2 | 296 to 315 s |
+| model | 4 | 108 to 117 s |
+| offstate | 1, and 1 in the switch's configuration | 146 s, 158 s |
+| psat | 4, and 4 in the stack's configuration | 25 to 30 s |
+| stability | 4 | 1 to 2 s |
+| reference_loop, reference_start | 4 each | 2 to 3 s, 7 to 11 s |
+| sequencer | 1 | 28 s |
+| flow | 1 | 98 s |
+| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 83 s of wall time in all |
 
-The trip bench misses the aim of 60 s a run. Its reads cost about 5 s of CPU per ns of record on a loaded machine, a sample needs five to seven reads, and near the turn the comparator can take more than 1.5 ns to decide, so such a read is run again to 9 ns. On a 2-core machine a whole run is expected to take about 2.2 hours, over the 120-minute CI limit.
+The trip bench misses the aim of 60 s a run. A read costs about 3,000 time steps of 1 ps through the whole macro (3.1 ns to the first pause), a sample needs five to seven reads, and a coarser step reads the output 0.36 dB and VDET - VREF 8 mV low (design note on the cost of one trip read). The edge benches fell from 685 to 1,113 s (wakeup) and 890 to 951 s (stress) to the figures above with the sequencer's gate-level netlist in d_cosim and a looser reltol (design note on the cost of the edge benches). On a 2-core machine a whole run is expected to take about 2.5 hours, over the 120-minute CI limit.
 
 ## 6. Runs outside CI
 

@@ -74,17 +74,15 @@ The figures are taken at the four corners below. Each corner sets the MOS, resis
 
 ### 4.1 Runs and views
 
-This revision is not signed off, and the items still open in signoff/pending are listed in section 8. The figures of this section come from the runs below. A figure marked *extracted* was simulated with the stack and the switch from their extraction, every other leaf from its xschem schematic with estimated wire loads, and the sequencer as kit standard cells (or as its RTL in d_cosim in the chain bench). A figure marked *schematic* comes from a bench that holds no drawn cell.
+This revision is not signed off, and the items still open in signoff/pending are listed in section 8. The figures of this section come from the runs below. A figure marked *extracted* was simulated with the stack and the switch from their extraction and every other leaf from its xschem schematic with estimated wire loads. The sequencer runs as its RTL in d_cosim in the chain bench, as its synthesised gate-level netlist in d_cosim in the wakeup and stress benches, and as kit transistors in the offstate bench. A figure marked *schematic* comes from a bench that holds no drawn cell, *model* from the envelope model, and *routed* from the OpenROAD flow.
 
 | Run | Command                                                                                  | Commit  |
 |-----|------------------------------------------------------------------------------------------|---------|
-| A   | `signoff run signoff/ridspa.toml` in CI, clean clone, 8 cores                            | d2bec6d |
-| B   | `signoff sim signoff/ridspa.toml trip`, three mismatch samples at tt and at ss_cold      | dad3388 |
-| C   | `signoff sim signoff/ridspa.toml trip`, two mismatch samples at ss_hot and at ff_hot    | 463efee |
+| A   | `signoff run` on every configuration in CI (.ci/run), clean clone, 8 cores               | 2c65de9 |
+| B   | benches/trip.py on the decks and netlists of run A for ss_hot sample 5, ff_hot sample 2 and ss_cold sample 14 | 02d1201 |
 | D   | `make plots`, which runs the `signoff sim` sweeps named in the captions of section 4.3   | 51ba987 |
-| E   | `signoff sim signoff/ridspa.toml trip --corner tt --samples 2 -j 2`                      | d28e183 |
 
-The netlists of every run are those of the present revision. Only the trip bench changed after run A. Run B uses the present trip bench, and run C the one before it, which carried a slow comparator decision on in the same transient instead of running the read again. The psat deck of runs D and E takes its drive from the parameter pin_dbm, which changes nothing at the rated drive, so the 0 dBm points of run D repeat the figures of run A exactly.
+The netlists of every run are those of the present revision. In run A three trip samples stopped on a FLAG caught between logic levels at a pause of the read. The trip bench was mended after run A, and run B ran those three samples with the mended bench, so the trip figures hold run A's other 61 samples and run B's three. The curves of run D were drawn before the bias senses were latched (section 5), which leaves the steady-state figures unchanged: the 0 dBm points of run D repeat those of run A exactly, but the wake-up of figure 5 (4.95 ns) is that of the earlier netlist, against 5.00 ns in run A.
 
 ### 4.2 Figures at every corner
 
@@ -95,25 +93,25 @@ The table gives every row of the specification and the project's own rows. The l
 | Saturated output power (dBm) | at least 9 | 12.28 | 10.56 | 11.21 | 12.92 | 1.56 dB at ss_hot | extracted | A | met |
 | PAE at Psat, driver and bias included (%) | at least 12 | 21.41 | 19.09 | 21.69 | 20.10 | 7.1 points at ss_hot | extracted | A | met |
 | DC power at Psat (mW) | at most 120 | 74.29 | | | | 45.7 mW | extracted | A | met |
-| Wake-up from EN through the sequencer, worse burst (ns) | at most 10 | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | extracted | A | met |
-| Wake-up of the first burst from empty caps (ns) | at most 10 | 4.95 | 8.15 | 8.06 | 3.38 | 1.85 ns at ss_hot | extracted | A | met |
-| Off-state current, both supplies, drive present, clock running (uA) | at most 5 | | | | 3.21 (3.33 in the switch's own configuration) | 1.67 uA | extracted | A | met |
+| Wake-up from EN through the sequencer, worse burst (ns) | at most 10 | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | extracted | A | met |
+| Wake-up of the first burst from empty caps (ns) | at most 10 | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | extracted | A | met |
+| Off-state current, both supplies, drive present, clock running (uA) | at most 5 | | | | 3.22 (3.33 in the switch's own configuration) | 1.68 uA | extracted | A | met |
 | Peak across any two terminals of M1 or M2 (V) | at most 2.5 | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | extracted | A | met |
-| Trip point, mean and 3 sigma of the mismatch samples (dBm) | 0 to 6 | 2.02 to 3.27 (3 samples) | 2.11 to 3.27 (2 samples) | 1.45 to 2.86 (3 samples) | 2.96 to 3.18 (2 samples) | 1.45 dB at ss_cold | extracted | B, C | missed: 6 of 64 samples give no value |
+| Trip point, mean (mean - 3 sigma to mean + 3 sigma) of 16 mismatch samples (dBm) | 0 to 6 | 2.62 (1.90 to 3.33) | 2.76 (2.12 to 3.39) | 2.13 (1.38 to 2.89) | 3.15 (2.42 to 3.88) | 1.38 dB at ss_cold | extracted | A, B | met |
 | Self-test of the whole macro | pass | pass | pass | pass | pass | | extracted | A | met |
+| Model Psat against the transistors, magnitude (dB) | at most 0.5 | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | model against extracted | A | met |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | extracted | A | missed |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | extracted | A | missed |
-| VDET - VREF, first strobe against 40 ns after the enable (mV) | at most 4 | 7.58 | 11.28 | 23.41 | 0.07 | 19.4 mV over at ss_cold | extracted | A | missed |
+| VDET - VREF, first strobe against 40 ns after the enable (mV) | at most 4 | 19.62 | 11.27 | 21.37 | 16.20 | 17.4 mV over at ss_cold | extracted | A | missed |
 | Reference loop phase margin (deg) | at least 45 | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | schematic | A | met |
-| Reference start from a VDD ramp (us) | at most 100 | 35.1 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | schematic | A | met |
-| Sequencer testbench failures and unknowns after reset | 0 and 0 | 0 and 0 | | | | | RTL in Icarus | A | met |
+| Reference start from a VDD ramp (us) | at most 100 | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | schematic | A | met |
+| Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | model, RTL | A | met |
+| Sequencer setup slack, slow corner, 5 % derate (ns) | at least 0 | 5.384 | | | | 5.384 ns | routed | A | met |
+| Sequencer hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.147 | | | | 0.147 ns | routed | A | met |
+| Sequencer route violations | 0 | 0 | | | | | routed | A | met |
 | Psat and PAE at tt after extraction, stretch (dBm, %) | 12 and 25 | 12.28 and 21.41 | | | | | extracted | A | Psat met, PAE missed |
-| Model Psat against the transistors (dB) | at most 0.5 | | | | | | model | | not built in this revision |
-| Sequencer setup slack, slow corner, 5% derate (ns) | at least 0 | | | | | | flow | | not built in this revision |
-| Sequencer hold slack, fast corner, 5% derate (ns) | at least 0 | | | | | | flow | | not built in this revision |
-| Sequencer route violations | 0 | | | | | | flow | | not built in this revision |
 
-The stack's own configuration repeats the psat row with the same figures, and the switch's repeats the off-state row. The planted circuit fault (the top-gate divider with its resistor sizes swapped) is caught by the psat row, and the layout fault (the switch's well taps on the wrong bus) by LVS. The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.20 V at -40 C and 1.31 V at 85 C (stress bench at ff_hot, run A), under 1.32 V, and the peak across the pre-driver and driver devices is 2.05 V.
+The stack's own configuration repeats the psat row with the same figures, and the switch's repeats the off-state row. Four planted faults are caught in run A: the top-gate divider with its resistor sizes swapped and the feed and output coil values swapped (by the psat row), the on-state sample taken in the state that raises STROBE (by the sequencer testbench), and the switch's well taps on the wrong bus (by LVS). The largest DC across a thin-oxide pair of the stack in the gap between bursts is 1.17 V at -40 C and 1.24 V at 85 C (stress bench at ff_hot, run A), under 1.32 V. The peak across the pre-driver and driver devices is 2.21 V, and across the detector follower 2.25 V, between its gate and drain at -40 C.
 
 ### 4.3 Curves
 
@@ -141,7 +139,10 @@ M2 carries about 30 % more swing than M1, because MID cannot rise above about VG
 
 *Figure 5. Output power in one-period windows through a first burst from empty caps, a 6 ns gap and the measured burst, with EN. The dashed lines mark where each burst enters and stays within 1 dB of its settled output, 4.95 ns after EN for the first burst and 4.66 ns for the measured one. Run D, `signoff sim signoff/ridspa.toml wakeup --corner tt -j 1` (1 run, 1,099 s of CPU).*
 
-The trip points of the mismatch samples are drawn by the same script from the report of a whole `signoff run` (build/signoff/ridspa/report.json and the sample folders beside it). No such run was made for this revision, so that curve is not included, and `make plots` fails on it.
+![Trip points of the mismatch samples](trip.png)
+
+*Figure 6. The trip point of every mismatch sample at each corner, with the mean and 3 sigma band and the 0 to 6 dBm window dashed, drawn by doc/plots.py from the report of run A (`python3 doc/plots.py --report REPORT --reuse trip`).*
+
 
 ## 5. Self-test
 
@@ -157,62 +158,105 @@ In mission mode PA_ON follows EN, and the sequencer's flip-flops see no clock ed
 
 At 100 MHz the comparator reads the output 20 ns after PA_ON rises and again 20 ns after it falls, and DONE rises 60 ns after edge n. DONE and PASS hold until the next self-test or reset. TEST must fall before another self-test can start, so a TEST held high runs once.
 
-FLAG reads high when the positive peak at the detector tap exceeds the replica reference. The tap ratio is about 0.7 and the replica offset is the reference current through an 11 kohm rppd resistor, so the trip sits at 0.447 V peak of the fundamental at RFOUT, which is 3 dBm into 50 ohm. The comparator is not trimmed. The trip must lie between 0 and 6 dBm at every corner, for the mean and 3 sigma of 16 mismatch samples, and is measured with the PA itself driving RFOUT. A run of two samples at tt (run E) gave 2.62 and 2.45 dBm, within the band of run B.
+FLAG reads high when the positive peak at the detector tap exceeds the replica reference. The tap ratio is about 0.7 and the replica offset is the reference current through an 11 kohm rppd resistor, so the trip sits at 0.447 V peak of the fundamental at RFOUT, which is 3 dBm into 50 ohm. The comparator is not trimmed. The trip must lie between 0 and 6 dBm at every corner, for the mean and 3 sigma of 16 mismatch samples, and is measured with the PA itself driving RFOUT. The 64 samples of runs A and B lie between 1.77 and 3.65 dBm, and the widest 3 sigma band reaches down to 1.38 dBm at ss_cold (section 4.2).
 
 A tester needs a running 100 MHz CLK, RST_N high, EN low and the rated drive at RFIN. It raises TEST for at least one clock, waits at least seven clocks and reads DONE and PASS as DC levels. DONE high with PASS high shows that the output exceeded about 3 dBm with the PA on and fell below it with the PA off. A PA that delivers its rated output sits 7 to 10 dB above the trip.
 
 ## 6. Behavioural model and sequencer layout
 
-The Verilog-A envelope model, its fit and comparison bench, the long burst record of `make burst` and the sequencer's OpenROAD flow are not built in this revision. Their rows stand in signoff/pending as listed below, and are filled in when the parts are built.
+### 6.1 Envelope model
 
-| Item | Row or target | Limit | Status |
-|------|---------------|-------|--------|
-| Model Psat against the transistors at the same corner | model | at most 0.5 dB | not built in this revision |
-| Long duty-cycled burst record on the model | make burst | | not built in this revision |
-| Planted circuit fault that moves a figure of the model | fault-circuit-model | | not built in this revision |
-| Worst setup slack at the slow corner, 5% derate | setup_slack | at least 0 ns | not built in this revision |
-| Worst hold slack at the fast corner, 5% derate | hold_slack | at least 0 ns | not built in this revision |
-| Violations after detailed routing | route | 0 | not built in this revision |
-| Planted logic fault | fault-logic | | not built in this revision |
+model/ridspa.va is a Verilog-A model of the macro for OpenVAF (`make model`). It works on the envelope, so RFIN carries the peak voltage of the available drive into 50 ohm (0 dBm is 0.316 V) and RFOUT the peak amplitude of the output fundamental. Its ports are those of the analog macro below the sequencer.
+
+| Port | Function |
+|------|----------|
+| RFIN, RFOUT | drive and output envelopes, in volts peak |
+| VDDPA, VDD, VSS | supplies, drawing the PA and driver currents in both states |
+| PA_ON, DET_ON | VDD logic inputs |
+| VDET, VREF | detector hold node and replica reference, each behind 2.6 kohm, for the transistor comparator |
+
+The output follows a Rapp compression curve whose small-signal gain and saturated amplitude move linearly with VDD and VDDPA. The enable envelope is continuous in time and holds the supply switch, the bias and the footer's dead time. The supply currents hold an idle term, a supply term and a term that grows with the output or the drive, and fall to the off-state currents with PA_ON low. The detector follows the output through a square-law to linear curve with its attack and hold time constants, and VREF is set so that VDET - VREF crosses zero at the trip point of the transistors at tt.
+
+The model bench (`model`) fits the compression curve and the supply currents at each corner from six transistor runs of the macro, with VDDPA 0.1 V and VDD 0.06 V about the corner's supplies and drives of -12, -3 and +4 dBm. It then compares the model's Psat with the transistors' at 0 dBm and the corner's own supplies, which no fit run uses. The envelope and detector time constants come from one transistor burst at tt (`make model-envelope`) and are held at every corner.
+
+The table gives the model bench's figures at every corner (run A).
+
+| Corner | Psat, transistors (dBm) | Psat, model (dBm) | psat_error_db | Fitted gain | Fitted saturated amplitude (V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 12.280 | 12.274 | 0.006 | 18.70 | 1.349 | 114 |
+| ss_hot | 10.564 | 10.553 | 0.011 | 10.77 | 1.108 | 108 |
+| ss_cold | 11.211 | 11.186 | 0.025 | 15.09 | 1.184 | 117 |
+| ff_hot | 12.920 | 12.916 | 0.004 | 18.16 | 1.456 | 113 |
+
+### 6.2 Radar frame on the model
+
+`make burst` drives the model through a radar frame of 64 chirps of 51.2 us on and 12.8 us off, with the drive present throughout, at each end of both supplies. The figures below were printed on commit df4d3df. Every chirp of a frame gives the same output.
+
+| VDDPA (V) | VDD (V) | Output per chirp (dBm) | Wake-up (ns) | Energy per frame (uJ) | Mean IVDDPA (mA) | Mean IVDD (mA) |
+|---|---|---|---|---|---|---|
+| 1.30 | 1.08 | 11.364 | 4.059 | 203.54 | 21.689 | 19.904 |
+| 1.30 | 1.32 | 11.480 | 4.063 | 243.44 | 21.772 | 23.583 |
+| 1.50 | 1.08 | 12.931 | 4.062 | 246.64 | 25.811 | 19.904 |
+| 1.50 | 1.32 | 13.095 | 4.062 | 287.14 | 25.982 | 23.583 |
+
+![Radar frame on the model](burst.png)
+
+*Figure 7. The first wake-up and the output of every chirp of the frame at the four supply corners, drawn by benches/burst.py (`make burst`, commit df4d3df).*
+
+The record uses the tt model, so it shows the supply ends and not the process corners. It leaves out the bypass charge that the supply switch draws at each enable edge (design note on the envelope model).
+
+### 6.3 Sequencer testbench and layout
+
+The sequencer's testbench (`sequencer`) runs the RTL in d_cosim against the envelope model and the transistor StrongARM comparator, over a good part and five parts that a tester must reject: no output (VDDPA at 0 V), an output that does not power down (the model's PA_ON held high), FLAG stuck high, FLAG stuck low and drive too low (-40 dBm). A part fails the testbench when DONE does not rise or PASS differs from the tester's expectation. The Icarus reset test runs in the same bench and counts every unknown output after reset.
+
+The sequencer is placed and routed by the kit's OpenROAD flow (`make flow`, flow/config.mk and flow/ridspa_selftest.sdc) and timed at the slow and fast corners with a 5 % derate on a 100 MHz clock. The latch-based clock gate needs its own timing exceptions, which the SDC gives with their reasons (design note on the sequencer flow).
+
+The sequencer's figures of run A are given below.
+
+| Figure | Value |
+|---|---|
+| Testbench failures over the six parts, around the model | 0 |
+| Unknown outputs after reset, Icarus | 0 |
+| Setup slack, slow corner, 5 % derate | 5.384 ns |
+| Hold slack, fast corner, 5 % derate | 0.147 ns |
+| Violations after detailed routing | 0 |
 
 ## 7. CPU cost of the benches
 
-The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A, where every core of the 8-core machine was busy. Run A took about 45 minutes of wall time and 264 CPU-minutes, over the 30-minute aim of CI.
+The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A, where every core of the 8-core machine was busy for most of the run. Run A took 2,997 s of wall time and 282 CPU-minutes, over the 30-minute aim of CI.
 
 | Bench                             | Runs in run A                             | CPU per run, least to most |
 |-----------------------------------|-------------------------------------------|----------------------------|
-| psat                              | 4, and 4 in the stack's configuration     | 13 to 21 s                 |
-| wakeup                            | 4                                         | 685 to 1,113 s             |
-| offstate                          | 1, and 1 in the switch's configuration    | 125 s                      |
-| stress                            | 2                                         | 890 to 951 s               |
-| trip                              | 64                                        | 74 to 257 s (mean 136 s)   |
-| stability                         | 4                                         | 1 s                        |
-| chain                             | 4                                         | 507 to 586 s               |
-| reference_loop, reference_start   | 4 each                                    | 2 s, 13 to 28 s            |
-| sequencer                         | 1                                         | 0.1 s                      |
+| chain                             | 4                                         | 744 to 855 s               |
+| trip                              | 64                                        | 110 to 264 s (mean 168 s)  |
+| wakeup                            | 4                                         | 195 to 230 s               |
+| stress                            | 2                                         | 296 to 315 s               |
+| model                             | 4                                         | 108 to 117 s               |
+| offstate                          | 1, and 1 in the switch's configuration    | 146 s, 158 s               |
+| psat                              | 4, and 4 in the stack's configuration     | 25 to 30 s                 |
+| stability                         | 4                                         | 1 to 2 s                   |
+| reference_loop, reference_start   | 4 each                                    | 2 to 3 s, 7 to 11 s        |
+| sequencer                         | 1                                         | 28 s                       |
+| flow                              | 1                                         | 98 s                       |
 
-The trip bench misses its aim of 60 s a run, and the trip and edge benches, which carry the synthesised sequencer as transistors, hold most of the time. On a 2-core machine a whole run is expected to take about 2.2 hours, over the 120-minute CI limit.
+The trip bench misses its aim of 60 s a run and holds 61 % of the time. Each of its reads runs the whole macro at 1 ps steps for at least 3.1 ns, because a coarser step reads the output and the detector too low. On a 2-core machine a whole run is expected to take about 2.5 hours, over the 120-minute CI limit.
 
-The runs of this datasheet were made on a machine shared with other work, two runs at a time. Their CPU times are given below.
+The runs of this datasheet outside CI were made on a machine shared with other work, two runs at a time. Their CPU times are given below.
 
 | Run                                      | Runs | CPU per run         | CPU in all |
 |------------------------------------------|------|---------------------|------------|
+| B, trip, three samples                   | 3    | 191 to 336 s        | 763 s      |
 | D, psat over drive, four corners         | 28   | 20.8 to 30.8 s      | 694 s      |
 | D, psat over VDDPA, tt                   | 5    | 25.5 to 27.2 s      | 132 s      |
 | D, wakeup, tt                            | 1    | 1,099 s             | 1,099 s    |
-| E, trip, tt, two samples                 | 2    | 109.1 and 186.7 s   | 296 s      |
 
 ## 8. Open items
 
-The rows below are open in signoff/pending, which CI prints. Each is given with its best figure.
+The rows below are open in signoff/pending, which CI prints. Each is given with its best figure. No row, cell or fault of the specification is left unbuilt.
 
 | Key | Status | Best figure | Reason |
 |---|---|---|---|
 | ridspa:spec:stability | missed | mu_min 0.32 (ff_hot) to 0.40 (ss_cold) at 22.5 to 23.5 GHz on the extracted core. Best worst-corner figure 0.44, first pre-driver cut, schematic with wire-load estimates | abs(S22) exceeds 1 near the carrier band while the chain is stable at 50 ohm. The negative conductance at D comes from the stack itself, and every passive fix that reached mu of 1 cost the 9 dBm row at ss_hot. 34 recorded attempts |
 | ridspa:spec:split_typ | missed | 1.30 at tt on the extracted core. Best figure that keeps every binding row 1.119 at tt | VG2 stays at 0.98 of VSW. Seven drain-rectifier forms to lift it above VDDPA failed. Three L_F and C2 moves on the extracted core reached 1.12 at tt with 9.22 dBm at ss_hot, and 1.06 only with 8.61 dBm, below the 9 dBm row |
-| ridspa:spec:trip | not measured on every sample | 3 sigma bands within 1.45 to 3.27 dBm over the samples that give a value (runs B and C) | In 6 of 64 samples of run A the PA drops out for about 1.5 ns at full drive, so the high bracket fails. The cause is most likely the bias block's FOOT or VGD level sense, and it is not mended |
-| ridspa:spec:strobe_settled | missed | 7.6 mV at tt, 11.3 at ss_hot, 23.4 at ss_cold, 0.07 at ff_hot. Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts, of which the MOS charge compensation on the gate line is kept. A ramp of the gate line under drive and the PA's own settling remain to be examined |
-| ridspa:spec:model | not built in this revision | | Section 6 |
-| ridspa:spec:setup_slack, hold_slack, route | not built in this revision | | Section 6 |
-| fault-circuit-model, fault-logic, make-burst | not built in this revision | | Section 6 |
+| ridspa:spec:strobe_settled | missed | 19.6 mV at tt, 11.3 at ss_hot, 21.4 at ss_cold, 16.2 at ff_hot (run A). Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts on the gate line kick, of which the MOS charge compensation is kept. The output droops by 0.4 dB over the 25 ns of the settled reading at tt, which has not been traced |
 | ridspa_stack:lvs | tool | netgen match, unique, no property error (make lvs-stack) | signoff's LVS stops on the isolbox of the stack's schematic, so netgen with the kit's setup compares the extracted devices with the schematic in its stead |

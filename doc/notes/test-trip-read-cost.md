@@ -23,3 +23,17 @@ The 2 ps step reads the output 0.23 dB low and VDET - VREF 4 mV low, which is mo
 ## 4. Status
 
 The step stays at 1 ps and the strobe moved to about 2.5 ns. A run costs about 77 s without mismatch, over the 60 s that CI allows, so fewer reads are still needed.
+
+## 5. Later attempts
+
+The runs below were made on copies of the trip deck of tt mismatch sample 6, one ngspice thread each, on a machine with about six other runs going.
+
+| Attempt | Result |
+|---|---|
+| Each read pauses at 3.1 ns (`stop when time`), and only a read whose comparator or FLAG has not settled runs on (`resume`) to 4.4 ns and then 9 ns, instead of a record to 4.4 ns and a second transient from zero to 9 ns | kept; the sample took 170 s for five reads |
+| reltol 1e-3 in place of 1e-4, 3.1 ns at 1 ps | 2.525 against 2.522 dBm and -5.91 against -5.97 mV, but 24.0 against 24.0 s: the 1 ps limit sets the steps, at 3.15 Newton iterations each |
+| vntol 1e-4 and abstol 1e-9 | 30.1 against 33.2 s, 6 % fewer iterations, dropped |
+| bypass | no change (24.3 against 23.8 s); the kit's OSDI devices are evaluated at every iteration |
+| 2 ps step on every read | the probe read 1.678 against 2.034 dBm and -26.2 against -18.4 mV, dropped |
+
+Device evaluation takes 28 of the 32 s of a 3.1 ns read. The CI run of commit 2c65de9 took 110 to 264 s a sample (mean 168 s) with every core busy, so the 60 s aim is still missed.

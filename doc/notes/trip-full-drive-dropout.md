@@ -29,4 +29,4 @@ In the CI run of commit 2c65de9, ss_hot sample 5 stopped with "FLAG at 0.753 V i
 
 ## 5. Effect on the self-test reading
 
-The CI run of commit 2c65de9 gave strobe_settled figures of 19.6 mV at tt and 16.2 mV at ff_hot, against 7.6 and 0.07 mV in the CI run of commit d2bec6d. The chain bench at tt, run again by hand from that CI run's deck, gave 19.57 mV with the VGD sense latch removed and 18.63 mV with PA_ON and DET_ON driven by kit buf_4 cells as before, so neither sets the change. In the same record the output peak falls from 1.454 V to 1.388 V over the 25 ns of the settled reading, so the reading follows a droop of the PA under drive, which the latched footer sense no longer interrupts. That droop has not been traced further.
+The CI run of commit 2c65de9 gave strobe_settled figures of 19.6 mV at tt and 16.2 mV at ff_hot, against 7.6 and 0.07 mV in the CI run of commit d2bec6d. The chain bench at tt, run again by hand from that CI run's deck, gave 19.57 mV with the VGD sense latch removed and 18.63 mV with PA_ON and DET_ON driven by kit buf_4 cells as before, so neither sets the change. In the same record the output peak falls from 1.454 V to 1.388 V over the 25 ns of the settled reading, so the reading follows a droop of the PA under drive. The cause of the droop and its link to the latched footer sense have not been traced.
