@@ -22,7 +22,7 @@ The signal path and the self-test path are shown below. Coils are lumped models 
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 2c65de9 (a clean clone, 8 cores), whose netlists are those of the present commit. In that run 3 of the 64 trip samples stopped on a FLAG caught between logic levels at one of the read's pauses (design note on the full-drive dropout). The trip bench was mended after it, and those three samples (ss_hot 5, ff_hot 2 and ss_cold 14) were run again with the present trip bench on the same decks and netlists; the trip figures below hold all 64. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
+The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 9fb6c30 (a clean clone, 8 cores), whose netlists and benches are those of the present commit. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,12 +33,12 @@ The table below holds every row of the specification and the project's own rows 
 | Wake-up of the first burst from empty caps | at most 10 ns | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | met |
 | Off-state current, both supplies, drive present, clock running | at most 5 uA | | | | 3.22 (3.33 in the switch's own configuration) | 1.68 uA | met |
 | Peak across any two terminals of M1 or M2 | at most 2.5 V | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | met |
-| Trip point, mean and 3 sigma of 16 mismatch samples | 0 to 6 dBm | 2.62 (1.90 to 3.33) | 2.76 (2.12 to 3.39) | 2.13 (1.38 to 2.89) | 3.15 (2.42 to 3.88) | 1.38 dB at ss_cold | met |
+| Trip point, mean and 3 sigma of 16 mismatch samples | 0 to 6 dBm | 2.62 (1.90 to 3.33) | 2.76 (2.12 to 3.39) | 2.13 (1.38 to 2.88) | 3.15 (2.42 to 3.88) | 1.38 dB at ss_cold | met |
 | Self-test of the whole macro | pass | pass | pass | pass | pass | | met |
 | Model Psat against the transistors, magnitude | at most 0.5 dB | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | met, model against extracted core |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | missed, pending |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | missed, pending |
-| VDET - VREF, first strobe against 40 ns after the enable | at most 4 mV | 19.62 | 11.27 | 21.37 | 16.20 | 17.4 mV over at ss_cold | missed, pending |
+| VDET - VREF, first strobe against 40 ns after the enable | at most 4 mV | 19.62 | 11.31 | 20.10 | 16.16 | 16.1 mV over at ss_cold | missed, pending |
 | Reference loop phase margin | at least 45 deg | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | met |
 | Reference start from a VDD ramp | at most 100 us | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | met |
 | Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | met |
@@ -84,22 +84,22 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 
 ## 5. CPU time
 
-The table gives the CPU time of each bench, read from its own cpu_s print in the CI run of commit 2c65de9 on 8 cores, where every core was busy for most of the run. That run took 2,997 s (50 minutes) of wall time and 282 CPU-minutes, which misses the 30-minute aim. The trip bench holds 61 % of the CPU time, and in that run the four chain runs started last and set the end; the benches are now listed longest first, so that they start first.
+The table gives the CPU time of each bench, read from its own cpu_s print in the CI run of commit 9fb6c30 on 8 cores, where every core was busy for most of the run. That run took 2,875 s (48 minutes) of wall time and 277 CPU-minutes, which misses the 30-minute aim. The trip bench holds 63 % of the CPU time, and the four chain runs, which signoff starts after the trip samples, set the end of the run.
 
 | Bench | Runs | CPU per run, least to most |
 |---|---|---|
-| chain | 4 | 744 to 855 s |
-| trip | 64 | 110 to 264 s (mean 168 s) |
-| wakeup | 4 | 195 to 230 s |
-| stress | 2 | 296 to 315 s |
-| model | 4 | 108 to 117 s |
-| offstate | 1, and 1 in the switch's configuration | 146 s, 158 s |
-| psat | 4, and 4 in the stack's configuration | 25 to 30 s |
+| chain | 4 | 711 to 838 s |
+| trip | 64 | 100 to 297 s (mean 165 s) |
+| wakeup | 4 | 188 to 211 s |
+| stress | 2 | 275 to 311 s |
+| model | 4 | 93 to 111 s |
+| offstate | 1, and 1 in the switch's configuration | 137 s, 120 s |
+| psat | 4, and 4 in the stack's configuration | 23 to 30 s |
 | stability | 4 | 1 to 2 s |
-| reference_loop, reference_start | 4 each | 2 to 3 s, 7 to 11 s |
-| sequencer | 1 | 28 s |
-| flow | 1 | 98 s |
-| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 83 s of wall time in all |
+| reference_loop, reference_start | 4 each | 3 s, 7 to 11 s |
+| sequencer | 1 | 31 s |
+| flow | 1 | 90 s |
+| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 81 s of wall time in all |
 
 The trip bench misses the aim of 60 s a run. A read costs about 3,000 time steps of 1 ps through the whole macro (3.1 ns to the first pause), a sample needs five to seven reads, and a coarser step reads the output 0.36 dB and VDET - VREF 8 mV low (design note on the cost of one trip read). The edge benches fell from 685 to 1,113 s (wakeup) and 890 to 951 s (stress) to the figures above with the sequencer's gate-level netlist in d_cosim and a looser reltol (design note on the cost of the edge benches). On a 2-core machine a whole run is expected to take about 2.5 hours, over the 120-minute CI limit.
 
