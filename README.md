@@ -111,6 +111,8 @@ The records below were run once outside CI.
 |---|---|---|
 | Crossed corners | `signoff sim benches/crossed.toml` for psat and stability on commit 07a9884, offstate on commit 7c2c825, trip, reference_loop and reference_start on commit 812a601 | see the design note on crossed corners |
 | Wake-up at ss_cold over mismatch | `signoff sim signoff/ridspa.toml wakeup --corner ss_cold --samples 16 -j 3` on commit 812a601 | 7.90 to 8.39 ns over the 16 samples (mean 8.16 ns, sigma 0.13 ns), against 8.15 ns without mismatch; 198 to 229 s of CPU a run |
+| Radar frame on the model | `make burst` on commit df4d3df | 64 chirps at each end of both supplies: 11.36 to 13.10 dBm a chirp, 204 to 287 uJ a frame (design note on the radar frame on the envelope model) |
+| Envelope and detector time constants of the model | `make model-envelope` at tt | 1 dB wake-up 4.07 ns on the model against 4.17 ns on the transistors (design note on the envelope model) |
 | Sizing against the psat bench | `make size` against `signoff sim psat` at tt and ss_hot | Psat within 0.23 dB at both, PAE 3.3 points low at tt and 1.5 points low at ss_hot (design note on the sizing model) |
 
 ## 7. Repository
