@@ -9,7 +9,7 @@ XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG     := signoff/ridspa.toml
 LEAVES     := ridspa_driver ridspa_stack ridspa_g2bias ridspa_switch ridspa_gatedrv \
               ridspa_bias ridspa_detector ridspa_comparator
-BENCHES    := psat wakeup offstate stress trip stability chain reference_loop reference_start model
+BENCHES    := psat wakeup offstate stress trip stability chain settled reference_loop reference_start model
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 export PDK PDK_ROOT

@@ -27,21 +27,16 @@ rsrc   rfsrc  rfin  50
 rload  rfout  0  50
 
 * ----------------------------------------------------------------------------
-* Tester inputs through kit cells: a self-test at 100 MHz, then a second one
-* whose clock stops for 26 ns after the PA wakes, for a settled reading
+* Tester inputs, straight from their sources: reset, then one self-test at
+* 100 MHz from the first clock edge after reset. The record ends once DONE
+* and PASS have settled.
 * ----------------------------------------------------------------------------
-vclk   clk_in  0  pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-vhold  run_in  0  pwl(0 {vdd} 93n {vdd} 93.05n 0 119n 0 119.05n {vdd})
+vclk   clk     0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 * Reset is asserted after time zero, because d_cosim sets every input to 0
 * before the Verilog processes wait, so a reset held from time zero is missed.
-vrst   rst_in  0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
-vtest  test_in 0  pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
-xbclk  clk_run  clk_in   vlogic 0  sg13g2_buf_4
-xgclk  clk      clk_run run vlogic 0  sg13g2_and2_1
-xbrun  run      run_in   vlogic 0  sg13g2_buf_4
-xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
-xbtest test     test_in  vlogic 0  sg13g2_buf_4
-xben   en       0        vlogic 0  sg13g2_buf_4
+vrst   rst_n   0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
+vtest  test    0  pwl(0 0 4.2n 0 4.3n {vdd} 14n {vdd} 14.1n 0)
+ven    en      0  0
 
 * ----------------------------------------------------------------------------
 * Sequencer in Icarus, with kit cells driving the analog nets
@@ -54,14 +49,12 @@ xben   en       0        vlogic 0  sg13g2_buf_4
 
 aseq_in  [en test clk rst_n flag] [en_d test_d clk_d rst_n_d flag_d] seq_adc
 aseq     [en_d test_d clk_d rst_n_d flag_d] [pa_on_d det_on_d strobe_d done_d pass_d] seq_cosim
-aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a done_a pass_a] seq_dac
+aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a done pass] seq_dac
 * PA_ON and DET_ON leave through the output stages that drive them in the
 * synthesised netlist, the mux2_1 of the mission-mode mux and a flip-flop's X1
 * inverter, because PA_ON carries the bias block's compensation device.
 xbpa   pa_on    pa_on_a  pa_on_a 0  vdd 0  sg13g2_mux2_1
 xbdet  det_on   det_on_a vdd    0  sg13g2_buf_1
-xbdone done     done_a   vdd    0  sg13g2_buf_4
-xbpass pass     pass_a   vdd    0  sg13g2_buf_4
 
 * STROBE leaves the sequencer from a kit flip-flop, here one retimed to the
 * delayed clock so that it keeps the RTL's cycle
@@ -80,7 +73,7 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 .save v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet) v(xdut.vref)
 
 .control
-tran 1p 135n 0 2p
+tran 1p 68n 0 2p
 wrdata chain.dat v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet)-v(xdut.vref)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -19,16 +19,26 @@ from ridspa.waveform import crossing, mean_over, read_wrdata, settled_power  # n
 
 CARRIER = 24.125e9
 WINDOW_PERIODS = 12
-CLOCK_EDGE_AT = 2.4e-9
 PROBE_STOP_AT = 2.45e-9
 
-# A read pauses at each of these times until FLAG has followed the decision.
-# Far from the turn the comparator decides within 0.5 ns of the strobe, and
-# the last stop lies near the sequencer's own sampling edge.
-READ_STOPS = (3.1e-9, 4.4e-9, 9.0e-9)
+# The flip-flop's clock edge. STROBE follows it by about 0.25 ns. A read near
+# the turn needs VDET settled to about 2 mV of its final value, which takes
+# 2.4 ns from rest. The bracket reads lie dB away from the turn, where the
+# last millivolts cannot change FLAG, so they strobe once the output has
+# settled (0.6 ns) and two windows of it have been read.
+CLOCK_EDGE_AT = 2.4e-9
+BRACKET_CLOCK_EDGE_AT = 1.4e-9
 
-# The brackets lie dB away from the turn, so their reads take the coarser step,
-# which reads the output about 0.2 dB low.
+# A read pauses at these times after the clock edge until FLAG has followed
+# the decision. 120 mV from the turn the comparator decides 0.55 ns after
+# STROBE and FLAG settles 0.85 ns after it; 1 mV from the turn FLAG settles
+# 1.1 ns after it. The last stop lies near the sequencer's own sampling edge.
+READ_STOPS = (1.1e-9, 1.4e-9, 2.0e-9, 6.6e-9)
+
+# The brackets take the coarser step, which reads the output about 0.3 dB low,
+# well inside their limits. At 1 ps the step sets the accuracy: a relative
+# tolerance of 1e-3 reads the same output and VDET - VREF as 1e-4 in 8 % less
+# time (design note on the trip read cost).
 FINE_STEP = "1p"
 COARSE_STEP = "2p"
 LOW_DRIVE_DBM = -30.0
@@ -56,14 +66,14 @@ vrf    rfsrc  0  sin(0 {{vsource}} {{f0}})
 rsrc   rfsrc  rfin  50
 rload  rfout  0  50
 
-xbon   pa_on    vlogic   vlogic 0  sg13g2_buf_4
-xbdet  det_on   vlogic   vlogic 0  sg13g2_buf_4
+* PA_ON and DET_ON stay high through every read
+vpaon  pa_on   0  {{vdd}}
+vdeton det_on  0  {{vdd}}
 
 * Strobe from a flip-flop, as the sequencer makes it
-vclk   clk_in  0  pulse(0 {{vdd}} {clock_edge} 50p 50p 5n 10n)
-vrst   rst_in  0  pwl(0 0 0.2n 0 0.25n {{vdd}})
-xbclk  clk      clk_in   vlogic 0  sg13g2_buf_4
-xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
+.param clock_edge=2.4n
+vclk   clk     0  pulse(0 {{vdd}} {{clock_edge}} 50p 50p 5n 10n)
+vrst   rst_n   0  pwl(0 0 0.2n 0 0.25n {{vdd}})
 xstb   strobe   clk vlogic rst_n  vlogic 0  sg13g2_dfrbpq_1
 
 * FLAG loaded by the sequencer's input cells
@@ -74,7 +84,7 @@ rfsel  flag_select  vlogic  1k
 
 xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-3
 .save v(rfout) v(flag) v(strobe) v(xdut.vdet) v(xdut.vref) v(xdut.xcmp.od) v(xdut.xcmp.or)
 .end
 """
@@ -137,16 +147,19 @@ def search(session, folder, supply):
         if time is not None:
             session.command(f"stop when time > {time:.4g}")
 
-    def transient(drive_dbm, stops, step=FINE_STEP):
+    def transient(drive_dbm, stops, step=FINE_STEP, clock_edge=CLOCK_EDGE_AT):
         session.command(f"alterparam pin_dbm={drive_dbm:.4f}")
+        session.command(f"alterparam clock_edge={clock_edge:.4g}")
         session.command("reset")
         pause_at(stops[0] if len(stops) > 1 else None)
-        session.command(f"tran 0.5p {stops[-1]} 0 {step}")
+        session.command(f"tran 0.5p {stops[-1]:.4g} 0 {step}")
         write()
 
-    def flagged(stops, step=FINE_STEP):
+    def flagged(step=FINE_STEP, clock_edge=CLOCK_EDGE_AT):
+        stops = [clock_edge + after for after in READ_STOPS]
+
         def evaluate(drive_dbm):
-            transient(drive_dbm, stops, step)
+            transient(drive_dbm, stops, step, clock_edge)
             for following in range(1, len(stops) + 1):
                 try:
                     flag, output_dbm, difference = read_step(step_file, supply)
@@ -171,8 +184,8 @@ def search(session, folder, supply):
               f"VDET - VREF {1e3 * difference:8.2f} mV")
         return output_dbm, difference
 
-    return find_trip(flagged(READ_STOPS), LOW_DRIVE_DBM, HIGH_DRIVE_DBM,
-                     probe=probe, bracket=flagged(READ_STOPS, COARSE_STEP))
+    return find_trip(flagged(), LOW_DRIVE_DBM, HIGH_DRIVE_DBM, probe=probe,
+                     bracket=flagged(COARSE_STEP, BRACKET_CLOCK_EDGE_AT))
 
 
 def main():
@@ -187,8 +200,7 @@ def main():
 
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck = folder / "trip.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=ROOT,
-                                clock_edge=CLOCK_EDGE_AT))
+    deck.write_text(DECK.format(header=header, netlist=netlist, stdcells=stdcells, root=ROOT))
 
     session = Session(folder / "trip_ngspice.log")
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"

@@ -252,6 +252,12 @@ def stability():
 # chain
 # -----------------------------------------------------------------------------
 
+# The sequencer raises STROBE two cycles of its 100 MHz clock after PA_ON.
+FIRST_STROBE_AFTER_PA_ON = 20e-9
+STROBE_TIMING_TOLERANCE = 0.3e-9
+DONE_WINDOW = 2e-9
+
+
 def chain():
     names = ["rfout", "done", "pass", "pa_on", "vdd", "test", "strobe", "difference"]
     time, v = data("chain.dat", names)
@@ -259,13 +265,17 @@ def chain():
     threshold = LOGIC_THRESHOLD * supply
     tests = edges(time, v["test"], True)
     strobes = edges(time, v["strobe"], True)
-    if len(tests) != 2 or len(strobes) != 3 or not strobes[1] < tests[1] < strobes[2]:
-        raise MeasurementError(f"expected a self-test with two strobes, then one strobe of a second; "
-                               f"found TEST rising at {tests} and STROBE rising at {strobes}")
+    if len(tests) != 1 or len(strobes) != 2:
+        raise MeasurementError(f"expected one self-test with two strobes; found TEST rising at "
+                               f"{tests} and STROBE rising at {strobes}")
+    done_at = crossing(time, v["done"], threshold, rising=True, after=strobes[1])
+    if done_at > time[-1] - DONE_WINDOW:
+        raise MeasurementError(f"DONE rises at {1e9 * done_at:.2f} ns, too late to read before "
+                               f"the record ends at {1e9 * time[-1]:.2f} ns")
 
-    read_end = tests[1]
-    done = mean_over(time, v["done"], read_end - 2e-9, read_end) > threshold
-    passed = mean_over(time, v["pass"], read_end - 2e-9, read_end) > threshold
+    read_start = time[-1] - DONE_WINDOW
+    done = mean_over(time, v["done"], read_start, time[-1]) > threshold
+    passed = mean_over(time, v["pass"], read_start, time[-1]) > threshold
     emit("selftest_pass", 1.0 if (done and passed) else 0.0)
     emit("selftest_done", 1.0 if done else 0.0)
 
@@ -276,12 +286,39 @@ def chain():
         raise MeasurementError("the on phase is shorter than one window")
     emit("pout_dbm", power_dbm(abs(harmonic(time, v["rfout"], CARRIER, start, WINDOW_PERIODS))))
 
+    # The settled bench reads VDET - VREF at this delay after PA_ON, so the
+    # sequencer must strobe there
+    after = strobes[0] - rise
+    if abs(after - FIRST_STROBE_AFTER_PA_ON) > STROBE_TIMING_TOLERANCE:
+        raise MeasurementError(f"the first strobe comes {1e9 * after:.2f} ns after PA_ON, not "
+                               f"{1e9 * FIRST_STROBE_AFTER_PA_ON:.0f} ns")
+    emit("strobe_after_pa_on_ns", 1e9 * after)
     window = STROBE_PERIODS / CARRIER
-    at_strobe = mean_over(time, v["difference"], strobes[0] - window, strobes[0])
-    settled = mean_over(time, v["difference"], strobes[2] - window, strobes[2])
-    emit("vdiff_strobe_mv", 1e3 * at_strobe)
-    emit("vdiff_settled_mv", 1e3 * settled)
-    emit("vdiff_change_mv", 1e3 * abs(at_strobe - settled))
+    emit("vdiff_strobe_mv", 1e3 * mean_over(time, v["difference"], strobes[0] - window, strobes[0]))
+
+
+def settled():
+    """VDET - VREF where the first strobe would come, against 40 ns after PA_ON."""
+    time, v = data("settled.dat", ["rfout", "pa_on", "vdd", "strobe", "difference"])
+    supply = mean_over(time, v["vdd"], time[0], time[-1])
+    threshold = LOGIC_THRESHOLD * supply
+    rise = crossing(time, v["pa_on"], threshold, rising=True)
+    strobes = edges(time, v["strobe"], True)
+    if len(strobes) != 1 or strobes[0] < rise + 2 * FIRST_STROBE_AFTER_PA_ON - STROBE_TIMING_TOLERANCE:
+        raise MeasurementError(f"expected one strobe at least {2e9 * FIRST_STROBE_AFTER_PA_ON:.0f} ns "
+                               f"after PA_ON ({1e9 * rise:.2f} ns); found STROBE rising at {strobes}")
+    on = (time >= rise + 1e-9) & (time <= strobes[0])
+    if np.min(v["pa_on"][on]) < threshold:
+        raise MeasurementError("PA_ON falls before the late strobe")
+
+    window = STROBE_PERIODS / CARRIER
+    first = rise + FIRST_STROBE_AFTER_PA_ON
+    at_first = mean_over(time, v["difference"], first - window, first)
+    settled_value = mean_over(time, v["difference"], strobes[0] - window, strobes[0])
+    emit("settled_after_pa_on_ns", 1e9 * (strobes[0] - rise))
+    emit("vdiff_first_mv", 1e3 * at_first)
+    emit("vdiff_settled_mv", 1e3 * settled_value)
+    emit("vdiff_change_mv", 1e3 * abs(at_first - settled_value))
 
 
 # -----------------------------------------------------------------------------
@@ -403,7 +440,7 @@ def reference_start():
 
 
 BENCHES = {"psat": psat, "wakeup": wakeup, "offstate": offstate, "stress": stress,
-           "stability": stability, "chain": chain, "reference_loop": reference_loop,
+           "stability": stability, "chain": chain, "settled": settled, "reference_loop": reference_loop,
            "reference_start": reference_start}
 
 

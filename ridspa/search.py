@@ -130,17 +130,27 @@ def find_trip(evaluate, low_drive, high_drive, resolution_db=0.1, low_bracket_db
         if abs(read.difference) <= LOCATE_CLOSE_V:
             break
 
-    # Step across the flag's turn
+    # Step across the flag's turn. The comparator's offset puts the turn a few
+    # steps from the zero at most, so the search walks from the first read in
+    # steps just under the resolution, doubles the step after three steps
+    # that found the same flag, and halves a bracket whose ends are both near
+    # reads.
     step_db = 0.9 * resolution_db
     last = None
+    streak = 0
     while edges.width_db() > resolution_db:
         zero = zero_output(reads)
         output = zero
         if last is not None:
             direction = -1 if last.flag else 1
+            streak = streak + 1 if streak and direction == heading else 1
+            heading = direction
+            size = step_db * 2 ** max(0, streak - 3)
             far = last.difference is not None and abs(last.difference) > JUMP_V
-            if zero is None or not far or (zero - last.output) * direction <= step_db:
-                output = last.output + direction * step_db
+            if zero is None or not far or (zero - last.output) * direction <= size:
+                output = last.output + direction * size
+            if edges.low is not low and edges.high is not high:
+                output = 0.5 * (edges.low.output + edges.high.output)
         drive = drive_for(reads, output)
         if drive is None or not edges.inside(drive):
             drive = 0.5 * (edges.low.drive + edges.high.drive)

@@ -84,7 +84,7 @@ def test_psat_without_settling_has_no_value(run_folder, capsys):
 
 
 def test_missing_data_fails(run_folder, capsys):
-    for bench in ("psat", "wakeup", "offstate", "stress", "stability", "chain"):
+    for bench in ("psat", "wakeup", "offstate", "stress", "stability", "chain", "settled"):
         assert post.main([bench]) == 1
     assert post.main(["nonsense"]) == 2
 
@@ -141,20 +141,19 @@ def test_wakeup_reports_the_slower_burst(run_folder, capsys, taus):
 # chain
 # -----------------------------------------------------------------------------
 
-def chain_record(folder, passed, at_strobe=-0.012, settled=-0.010):
-    time = np.linspace(0, 145e-9, 290001)
-    pa_on = np.where(((time > 12e-9) & (time < 42e-9)) | (time > 92e-9), 1.2, 0.0)
+def chain_record(folder, passed, at_strobe=-0.012, strobe_at=25.7e-9, end=68e-9):
+    time = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
+    pa_on = np.where((time > 5.7e-9) & (time < 35.8e-9), 1.2, 0.0)
     output = np.where(pa_on > 0, 0.9, 0.0) * np.sin(2 * math.pi * F0 * time)
-    done = np.where((time > 72e-9) & (time < 92e-9), 1.2, 0.0)
+    done = np.where(time > 65.1e-9, 1.2, 0.0)
     result = done * passed
     supply = np.full_like(time, 1.2)
-    test = np.where(((time > 6e-9) & (time < 16e-9)) | ((time > 86e-9) & (time < 96e-9)), 1.2, 0.0)
-    strobe = np.where(((time > 32.5e-9) & (time < 42.5e-9)) | ((time > 62.5e-9) & (time < 72.5e-9))
-                      | (time > 142.5e-9), 1.2, 0.0)
-    # The difference steps 0.2 ns after the first and third strobes, so
-    # a window on the wrong side of either edge reads another value
-    difference = np.where(time < 32.7e-9, at_strobe, np.where(time < 100e-9, 0.3, settled))
-    difference = np.where(time > 142.7e-9, 0.5, difference)
+    test = np.where((time > 4.3e-9) & (time < 14e-9), 1.2, 0.0)
+    strobe = np.where(((time > strobe_at) & (time < strobe_at + 10e-9))
+                      | ((time > 55.7e-9) & (time < 65.7e-9)), 1.2, 0.0)
+    # The difference steps 0.2 ns after the first strobe, so a window on the
+    # wrong side of its edge reads another value
+    difference = np.where(time < strobe_at + 0.2e-9, at_strobe, 0.3)
     write_columns(folder / "chain.dat", time,
                   [output, done, result, pa_on, supply, test, strobe, difference])
 
@@ -167,24 +166,58 @@ def test_chain_reads_done_and_pass(run_folder, capsys, passed):
     assert values["selftest_pass"] == passed
     assert values["selftest_done"] == 1
     assert values["pout_dbm"] == pytest.approx(power_dbm_of(0.9), abs=0.02)
+    assert values["vdiff_strobe_mv"] == pytest.approx(-12.0, abs=1e-3)
+    assert values["strobe_after_pa_on_ns"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_chain_without_done_in_the_record_fails(run_folder, capsys):
+    chain_record(run_folder, 1, end=66e-9)
+    assert post.main(["chain"]) == 1
+
+
+def test_chain_refuses_a_first_strobe_off_its_cycle(run_folder, capsys):
+    # The settled bench reads where the first strobe comes, so a strobe a
+    # cycle late must not pass
+    chain_record(run_folder, 1, strobe_at=35.7e-9)
+    assert post.main(["chain"]) == 1
+
+
+def settled_record(folder, at_first=-0.012, settled=-0.010, strobe_at=45.7e-9, pa_off=None):
+    time = np.linspace(0, 48e-9, 96001)
+    pa_on = np.where(time > 5.7e-9, 1.2, 0.0)
+    if pa_off is not None:
+        pa_on = np.where(time > pa_off, 0.0, pa_on)
+    output = np.where(pa_on > 0, 0.9, 0.0) * np.sin(2 * math.pi * F0 * time)
+    supply = np.full_like(time, 1.2)
+    strobe = np.where(time > strobe_at, 1.2, 0.0)
+    # The difference holds one value in the window before 25.7 ns, another
+    # in the window before the strobe, and a third elsewhere, so a window in
+    # the wrong place reads another value
+    difference = np.full_like(time, 0.3)
+    difference = np.where((time > 25.0e-9) & (time <= 25.8e-9), at_first, difference)
+    difference = np.where((time > strobe_at - 0.7e-9) & (time <= strobe_at + 0.1e-9), settled, difference)
+    write_columns(folder / "settled.dat", time, [output, pa_on, supply, strobe, difference])
 
 
 @pytest.mark.parametrize("pair", [(-0.012, -0.010), (-0.010, -0.012)])
-def test_chain_compares_the_first_strobe_with_the_settled_one(run_folder, capsys, pair):
-    chain_record(run_folder, 1, *pair)
-    assert post.main(["chain"]) == 0
+def test_settled_compares_the_first_strobe_with_the_settled_one(run_folder, capsys, pair):
+    settled_record(run_folder, *pair)
+    assert post.main(["settled"]) == 0
     values = figures(capsys)
-    assert values["vdiff_strobe_mv"] == pytest.approx(1e3 * pair[0], abs=1e-3)
+    assert values["vdiff_first_mv"] == pytest.approx(1e3 * pair[0], abs=1e-3)
     assert values["vdiff_settled_mv"] == pytest.approx(1e3 * pair[1], abs=1e-3)
     assert values["vdiff_change_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert values["settled_after_pa_on_ns"] == pytest.approx(40.0, abs=0.01)
 
 
-def test_chain_without_the_second_test_fails(run_folder, capsys):
-    chain_record(run_folder, 1)
-    data = np.loadtxt(run_folder / "chain.dat")
-    keep = data[:, 0] < 80e-9
-    np.savetxt(run_folder / "chain.dat", data[keep])
-    assert post.main(["chain"]) == 1
+def test_settled_refuses_a_strobe_at_the_first_cycle(run_folder, capsys):
+    settled_record(run_folder, strobe_at=25.7e-9)
+    assert post.main(["settled"]) == 1
+
+
+def test_settled_refuses_a_pa_that_turns_off(run_folder, capsys):
+    settled_record(run_folder, pa_off=40e-9)
+    assert post.main(["settled"]) == 1
 
 
 def power_dbm_of(peak):

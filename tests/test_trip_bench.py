@@ -32,6 +32,7 @@ class StandIn:
         self.output_error_db = output_error_db
         self.nan_at = nan_at
         self.drive = None
+        self.clock_edge = None
         self.stop = trip_bench.READ_STOPS[-1]
         self.end = trip_bench.READ_STOPS[-1]
         self.breakpoint = None
@@ -42,6 +43,9 @@ class StandIn:
         match = re.match(r"alterparam pin_dbm=(\S+)", text)
         if match:
             self.drive = float(match.group(1))
+        match = re.match(r"alterparam clock_edge=(\S+)", text)
+        if match:
+            self.clock_edge = float(match.group(1))
         match = re.match(r"stop when time > (\S+)", text)
         if match:
             self.breakpoint = float(match.group(1))
@@ -64,7 +68,7 @@ class StandIn:
         rfout = amplitude * np.sin(2 * np.pi * CARRIER * time)
         if self.nan_at is not None and abs(self.drive - self.nan_at) < 1e-6:
             rfout[len(rfout) // 2] = np.nan
-        strobe_at = 2.65e-9
+        strobe_at = self.clock_edge + 0.25e-9
         strobe = np.where(time > strobe_at, SUPPLY, 0.0)
         high = output >= self.flag_turns_dbm
         flag = np.where((time > strobe_at + 0.3e-9) & high, SUPPLY, 0.0)
@@ -89,6 +93,7 @@ def test_bench_reads_the_output_power_in_dbm(tmp_path):
     assert trip == pytest.approx(3.0, abs=0.05)
     standin = StandIn(3.0, 3.0)
     standin.drive = -16.0
+    standin.clock_edge = trip_bench.CLOCK_EDGE_AT
     path = tmp_path / "one.dat"
     standin.write(path)
     flag, output, difference = trip_bench.read_step(path, SUPPLY)
@@ -196,3 +201,21 @@ def test_bench_refuses_a_flag_left_between_levels(tmp_path):
             np.savetxt(path, data)
     with pytest.raises(MeasurementError, match="not a logic level"):
         trip_bench.search(Midway(3.0, 3.0), tmp_path, SUPPLY)
+
+
+def test_bench_strobes_only_the_bracket_reads_early(tmp_path):
+    # The two bracket reads strobe once the output has settled, with the
+    # coarse step; every read near the turn waits for VDET, at the fine step
+    standin = StandIn(3.0, 3.0)
+    _, steps = trip_bench.search(standin, tmp_path, SUPPLY)
+    reads = []
+    for text in standin.commands:
+        if text.startswith("alterparam clock_edge="):
+            reads.append({"edge": float(text.split("=")[1])})
+        if text.startswith("tran"):
+            reads[-1]["step"] = text.split()[-1]
+    assert len(reads) == len(steps)
+    assert [read["edge"] for read in reads[:2]] == [trip_bench.BRACKET_CLOCK_EDGE_AT] * 2
+    assert all(read["step"] == trip_bench.COARSE_STEP for read in reads[:2])
+    assert all(read["edge"] == trip_bench.CLOCK_EDGE_AT for read in reads[2:])
+    assert all(read["step"] == trip_bench.FINE_STEP for read in reads[2:])
