@@ -27,13 +27,16 @@ rsrc   rfsrc  rfin  50
 rload  rfout  0  50
 
 * ----------------------------------------------------------------------------
-* Tester inputs, straight from their sources into the sequencer: a first
-* burst, a gap, and a full-drive burst with both edges
+* Tester inputs through kit cells: a first burst, a gap, and a full-drive
+* burst with both edges, EN through the sequencer
 * ----------------------------------------------------------------------------
-ven    en      0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 23n 0 23.05n {vdd} 38n {vdd} 38.05n 0)
-vclk   clk     0  pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
-vrst   rst_n   0  pwl(0 0 1n 0 1.05n {vdd})
-vtest  test    0  0
+ven    en_in   0  pwl(0 0 2n 0 2.05n {vdd} 17n {vdd} 17.05n 0 23n 0 23.05n {vdd} 38n {vdd} 38.05n 0)
+vclk   clk_in  0  pulse(0 {vdd} 1.5n 50p 50p 4.95n 10n)
+vrst   rst_in  0  pwl(0 0 1n 0 1.05n {vdd})
+xben   en       en_in    vlogic 0  sg13g2_buf_4
+xbclk  clk      clk_in   vlogic 0  sg13g2_buf_4
+xbrst  rst_n    rst_in   vlogic 0  sg13g2_buf_4
+xbtest test     0        vlogic 0  sg13g2_buf_4
 
 * ----------------------------------------------------------------------------
 * Macro: the synthesised sequencer in Icarus, kit cells at its outputs, and
@@ -54,6 +57,8 @@ aseq_out [pa_on_d det_on_d strobe_d done_d pass_d] [pa_on_a det_on_a strobe_a do
 xbpa   pa_on    pa_on_a  pa_on_a 0  vdd 0  sg13g2_mux2_1
 xbdet  det_on   det_on_a vdd    0  sg13g2_buf_1
 xbstb  strobe   strobe_a vdd    0  sg13g2_buf_4
+xbdone done     done_a   vdd    0  sg13g2_buf_4
+xbpass pass     pass_a   vdd    0  sg13g2_buf_4
 
 * FLAG loaded by the sequencer's input cells
 xlmux  flag_mux  flag_on flag flag_select  vdd 0  sg13g2_mux2_1

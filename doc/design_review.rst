@@ -258,7 +258,9 @@ changes were built. The table gives each finding and the run that covers it.
      - The zero of VDET - VREF leaves out the comparator's own offset.
      - The search ends only on a 0.1 dB bracket of two flagged reads; VDET -
        VREF only proposes drive levels.
-     - trip row; pytest cases of the search.
+     - trip row; pytest cases of the search. The settled bench reads VDET -
+       VREF where the sequencer's first strobe comes and 40 ns after PA_ON
+       (strobe_settled row, missed, pending).
    * - P4
      - minor
      - A G2 above VDDPA held on C2 would put more than 1.5 V DC on M2 in the
@@ -322,7 +324,7 @@ after its first cut had been built (S rows).
      - Every gate line stays biased, carries 20 pF of cmim and feeds outputs
        switched at series devices; VG1, VGD and VGP get a precharge that ends
        when FOOT rises.
-     - wakeup row at ss_cold; trip row; chain bench (strobe_settled row).
+     - wakeup row at ss_cold; trip row; settled bench (strobe_settled row).
    * - Q5
      - minor
      - A pMOS-input amplifier or a pMOS cascode has no headroom at 1.08 V and

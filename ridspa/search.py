@@ -10,6 +10,7 @@ LOCATE_CLOSE_V = 1.5e-3
 JUMP_V = 8e-3
 LOCAL_V = 10e-3
 INTERPOLATE_DB = 3.0
+MIN_GAIN = 0.5
 
 
 class Read:
@@ -200,8 +201,11 @@ def drive_for(reads, output):
     """Drive for an output level, from the reads nearest it on either side.
 
     Reads closer than INTERPOLATE_DB in output are joined by a straight line.
-    Otherwise the read below is stepped up at unit gain, which a compressing
-    stage never exceeds, so a far proposal falls short and not past the turn.
+    Below every read near the level, where the two lowest reads above it lie
+    near each other, the lower is stepped down along their gain, held within
+    MIN_GAIN and 1. Otherwise the read below is stepped up at unit gain, which
+    a compressing stage never exceeds, so a far proposal falls short and not
+    past the turn.
     """
     if output is None:
         return None
@@ -214,6 +218,12 @@ def drive_for(reads, output):
             return None
         share = (output - under.output) / (over.output - under.output)
         return under.drive + share * (over.drive - under.drive)
+    if over is not None and over.output - output <= INTERPOLATE_DB:
+        higher = [read for read in above if read.output > over.output]
+        step = min(higher, key=lambda read: read.output) if higher else None
+        if step is not None and step.output - over.output <= INTERPOLATE_DB and step.drive > over.drive:
+            gain = (step.output - over.output) / (step.drive - over.drive)
+            return over.drive - (over.output - output) / min(1.0, max(MIN_GAIN, gain))
     if under is not None:
         return under.drive + (output - under.output)
     return None

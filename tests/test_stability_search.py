@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ridspa import MeasurementError
-from ridspa.search import find_trip
+from ridspa.search import Read, drive_for, find_trip
 from ridspa.stability import mu_factor, mu_min
 
 
@@ -145,3 +145,26 @@ def test_search_refuses_a_garbled_flag():
     with pytest.raises(MeasurementError):
         find_trip(lambda drive: (0.5, float(compressing_output(drive)), 0.0), -25.0, 0.0)
 
+
+
+def test_walk_down_past_every_near_read_stays_near_the_turn():
+    # Reads of a CI sample whose turn lay 0.35 dB below the first read near
+    # it: the next step down must follow the gain of the near reads, not a
+    # unit step from the low bracket that lands past the high end
+    reads = [Read(-30.0, 0, -4.652, -0.1315), Read(0.0, 1, 12.229, 0.4960),
+             Read(-22.942, None, 2.603, -0.0107), Read(-22.577, 1, 2.931, -0.0008),
+             Read(-22.678, 1, 2.841, -0.0033), Read(-22.778, 1, 2.751, -0.0058),
+             Read(-22.878, 1, 2.661, -0.0082)]
+    drive = drive_for(reads, 2.661 - 0.18)
+    assert drive == pytest.approx(-22.878 - 0.18 / 0.9, abs=0.01)
+
+
+@pytest.mark.parametrize("offset_db", [-0.45, 0.45])
+def test_search_with_a_probe_walks_to_a_far_turn(offset_db):
+    zero = 2.6
+    evaluate = part(zero + offset_db, zero_dbm=zero, slope_v_per_db=0.027)
+    trip, steps = find_trip(evaluate, -30.0, 0.0, probe=lambda drive: evaluate(drive)[1:])
+    assert trip == pytest.approx(zero + offset_db, abs=0.05)
+    flagged = [step for step in steps[2:] if step[1] is not None]
+    assert all(abs(step[2] - (zero + offset_db)) < 1.5 for step in flagged)
+    assert len(steps) <= 12

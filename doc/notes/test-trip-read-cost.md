@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Each trip read is a fresh transient of the PA and the test path at one drive level, in one ngspice session that keeps the sample's mismatch draw (alterparam and reset). The strobe comes from a kit flip-flop clocked at 2.4 ns, FLAG is loaded by the sequencer's mux2_1 and nor2b_1 input cells, and the record ends at 4.4 ns. The output power is taken over the last 12 periods before the strobe, and VDET - VREF is averaged over the same window. The search reads both brackets, then reads where VDET - VREF is predicted to cross zero, and ends on a low and a high read within 0.1 dB.
+Each trip read is a fresh transient of the PA and the test path at one drive level, in one ngspice session that keeps the sample's mismatch draw (alterparam and reset). The strobe comes from a kit flip-flop, and FLAG is loaded by the sequencer's mux2_1 and nor2b_1 input cells. The output power is taken over the last 12 periods before the strobe, and VDET - VREF is averaged over the same window. The search reads both brackets, then probes where VDET - VREF is predicted to cross zero, and ends on a low and a high read within 0.1 dB. Sections 2 to 5 describe the first form of the bench, whose reads near the turn strobed at 2.4 ns and ran to 4.4 ns; section 6 gives the present form.
 
 ## 2. Attempts
 
@@ -37,3 +37,24 @@ The runs below were made on copies of the trip deck of tt mismatch sample 6, one
 | 2 ps step on every read | the probe read 1.678 against 2.034 dBm and -26.2 against -18.4 mV, dropped |
 
 Device evaluation takes 28 of the 32 s of a 3.1 ns read. The CI run of commit 2c65de9 took 110 to 264 s a sample (mean 168 s) with every core busy, so the 60 s aim is still missed.
+
+## 6. Reads cut to their decision
+
+A timed rerun of tt sample 6 of that CI run split each read's time: the low bracket took 10.4 s, the high bracket 18.5 s, the probe 13.9 s and each read near the turn 21.7 to 25.7 s. Every read in that CI run, brackets included, had run on from 3.1 ns to 4.4 ns, because STROBE rises 0.25 ns after the clock edge, at 2.65 ns, and the comparator then needs 0.55 ns to decide 120 mV from the turn and 0.95 ns 1 mV from it, with FLAG 0.15 ns later. The runs below were made on copies of the trip deck, one ngspice thread each.
+
+| Attempt | Result |
+|---|---|
+| PA_ON and DET_ON held by ideal sources and the flip-flop's clock and reset taken straight from theirs, in place of four kit buf_4 on nets that stay static or only clock the flip-flop | kept: 6.09 against 6.50 s for 1 ns at 1 ps; at tt without mismatch the probe read 2.4575 against 2.4657 dBm and -7.91 against -7.70 mV. The mismatch samples drew other values with the new deck (tt sample 6 moved from 2.570 to 2.341 dBm), so samples of the two decks compare only by their statistics. The flip-flop and FLAG's two input cells cost 1.9 s of the 6.1 s, but the test path needs them |
+| The pauses counted from the clock edge, 1.1, 1.4, 2.0 and 6.6 ns after it | kept: no read at tt or ff_hot ran on; at ss_cold, where the comparator is slowest, the reads near the turn run on to 4.4 ns |
+| The two bracket reads strobed with the clock edge at 1.4 ns, once the output has settled (0.6 ns) and two windows of it have been read, since 4 dB and more from the turn the last millivolts of VDET cannot change FLAG | kept: the brackets read flag 0 at -4.65 dBm and 1 at 12.29 dBm; a strobe at 0.9 ns left the output windows unsettled (0.69 dB apart), so the settled check refused it |
+| The walk from the first read doubles its step after three steps with the same flag, and halves a bracket whose two ends are reads near the turn | kept: at ff_hot, where the comparator's offset spreads the turn by 5 mV, the longest search took 9 reads, against 11 in the CI run of commit 9fb6c30 on other draws; a simulation of the walk over turns spread by 0.11 to 0.19 dB sigma gives 2.6 to 3.4 reads near the turn, against 2.7 to 3.5 when the step doubles after two steps |
+| reltol 1e-3 in place of 1e-4 at 1 ps | kept: a 3.5 ns read at -23.2 dBm read 2.296 dBm and -2.92 against -2.94 mV in 19.4 against 21.2 s, run one after the other on an idle machine |
+| VDET held at an estimate of its settled value until 0.3 ns (a current source on the node, released after the drive had risen), with the strobe at 1.15 ns | dropped: at the two drives of one final bracket the held reads gave +4.23 and +1.83 mV against -0.61 and -2.93 mV from full reads, and both read the flag high; the reading moved by about 1.2 mV for each mV of error in the estimate, because the tap's bias and VREF still settle over a nanosecond after the drive starts |
+| VDET set by `.ic` at an estimate, with no hold | dropped: the drive's first 0.25 ns pull VDET down by about 7 mV before the follower conducts, so the reading depends on the estimate |
+| 2 ps or 1.5 ps step on the reads near the turn | dropped: 16.8 and 16.3 s against 20.2 s, but the output read 0.36 and 0.21 dB low and VDET - VREF 8.2 and 4.7 mV low |
+
+The 1 ps step itself is not converged: the same read gave 2.296, 2.368 and 2.419 dBm and -2.94, -1.25 and -0.05 mV at 1, 0.75 and 0.5 ps. The output and VDET - VREF fall together, so the output at which the flag turns moves by about 0.02 dB between 1 and 0.5 ps, within the bench's 0.1 dB resolution.
+
+In the CI run of commit 23254b0 one sample (tt sample 1) took 13 reads and 265 s: its turn lay 0.4 dB below the first read, and once the walk had passed below every read near the turn, the next drive was stepped up at unit gain from the low bracket, 7 dB away, which landed above the bracket's high end, so the search fell back to the middle of the wide bracket (-0.66 dBm) and climbed back. The walk now steps down from the two lowest reads above the level along their own gain; the same sample took 9 reads and 184 s, and a pytest case holds the reads of that run.
+
+With these changes the trip bench at ff_hot, run with its 16 samples and eight runs at a time (`signoff sim signoff/ridspa.toml trip --corner ff_hot --samples 16 -j 6`, working tree of commit 23254b0 without the last walk change), took 74 to 180 s a sample (mean 108 s), and at ss_cold (`--samples 16 -j 8`, commit 23254b0) 79 to 145 s (mean 102 s), against 100 to 297 s (mean 165 s) in the CI run of commit 9fb6c30. A search still needs two brackets, the probe and two to four reads near the turn, and a read near the turn costs about 20 s on its own, so the 60 s aim stays missed; the CI run of the present commit gives the figures of every corner.
