@@ -16,4 +16,4 @@ Every buffer instance now lists its output first, and the numerical workaround (
 
 The buffers on the tester's inputs were later taken out of the trip and chain benches, and the settled bench has none: those inputs enter the sequencer's d_cosim bridges, stay static, or clock a flip-flop, so a source drives them directly. Where a kit cell drives an analog net in the macro (PA_ON through the mux2_1, DET_ON through a buf_1, STROBE from a flip-flop, FLAG into the mux2_1 and nor2b_1) the cell stays. Each kit transistor costs as much to evaluate as the macro's own: the four buffers of the trip bench took 6 % of its time (design note on the trip read cost).
 
-The wakeup and stress benches keep all their buffers. Without them, in the CI run of commit 23254b0, the operating point of the wakeup bench at ss_hot failed (timestep too small at the stack's isolbox diode, with VSW and G2 held at zero for the burst from empty caps, after gmin and source stepping had failed). The same deck with only the DONE and PASS buffers taken out also failed, and with those two put back it converged, so the convergence hung on the matrix and not on a node left open. The decks with every buffer, which had converged at every corner in every earlier CI run, stay; at ss_hot that deck gave 8.228 ns again (`signoff sim signoff/ridspa.toml wakeup --corner ss_hot -j 1`).
+The wakeup and stress benches keep all their buffers. Without them, in the CI run of commit 23254b0, the operating point of the wakeup bench at ss_hot failed (timestep too small at the stack's isolbox diode, with VSW and G2 held at zero for the burst from empty caps, after gmin and source stepping had failed). Taking out only the DONE and PASS buffers also failed, taking out only the input buffers converged, and leaving DONE and PASS off the output bridge altogether, so that no node was left open, failed as well: the convergence hung on the matrix, not on an open node. The decks with every buffer, which had converged at every corner in every earlier CI run, stay; at ss_hot that deck gave 8.228 ns again (`signoff sim signoff/ridspa.toml wakeup --corner ss_hot -j 1`).

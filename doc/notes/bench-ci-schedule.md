@@ -16,6 +16,6 @@ The chain bench ran two self-tests in one 135 ns record: the first for the pass 
 
 ## 4. Result
 
-The CI run of commit 23254b0 gives the wall time and the CPU of every bench (README, section 5).
-
 The CI run of commit 23254b0 took 1,556 s of wall time (179 CPU-minutes) on 8 cores, against 2,752 s for commit 5219ddb. It failed, because the wakeup bench's operating point at ss_hot did not converge once its tester buffers had been taken out (design note on the kit buffer pin order); those buffers are back in the wakeup and stress benches. The chain took 253 to 287 s a run and the settled bench 240 to 282 s, and the trip samples 54 to 265 s (mean 98 s).
+
+The CPU of every bench in the CI run of the present commit stands in the README, section 5.
