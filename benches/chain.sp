@@ -31,11 +31,11 @@ rload  rfout  0  50
 * 100 MHz from the first clock edge after reset. The record ends once DONE
 * and PASS have settled.
 * ----------------------------------------------------------------------------
-vclk   clk     0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vclk   clk     0  pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 * Reset is asserted after time zero, because d_cosim sets every input to 0
 * before the Verilog processes wait, so a reset held from time zero is missed.
-vrst   rst_n   0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
-vtest  test    0  pwl(0 0 4.2n 0 4.3n {vdd} 14n {vdd} 14.1n 0)
+vrst   rst_n   0  pwl(0 {vdd} 0.3n {vdd} 0.35n 0 1n 0 1.05n {vdd})
+vtest  test    0  pwl(0 0 1.2n 0 1.3n {vdd} 11n {vdd} 11.1n 0)
 ven    en      0  0
 
 * ----------------------------------------------------------------------------
@@ -73,7 +73,7 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 .save v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet) v(xdut.vref)
 
 .control
-tran 1p 68n 0 2p
+tran 1p 65n 0 2p
 wrdata chain.dat v(rfout) v(done) v(pass) v(pa_on) v(vdd) v(test) v(strobe) v(xdut.vdet)-v(xdut.vref)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -34,12 +34,12 @@ rload  rfout  0  50
 * Tester inputs: reset, TEST seen at the first clock edge, and the clock
 * stopped from just after that edge for 26 ns, through the gate that stops it
 * ----------------------------------------------------------------------------
-vclk   clk_in  0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-vhold  run     0  pwl(0 {vdd} 6n {vdd} 6.05n 0 32n 0 32.05n {vdd})
+vclk   clk_in  0  pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+vhold  run     0  pwl(0 {vdd} 3n {vdd} 3.05n 0 29n 0 29.05n {vdd})
 * Reset is asserted after time zero, because d_cosim sets every input to 0
 * before the Verilog processes wait, so a reset held from time zero is missed.
-vrst   rst_n   0  pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
-vtest  test    0  pwl(0 0 4.2n 0 4.3n {vdd} 14n {vdd} 14.1n 0)
+vrst   rst_n   0  pwl(0 {vdd} 0.3n {vdd} 0.35n 0 1n 0 1.05n {vdd})
+vtest  test    0  pwl(0 0 1.2n 0 1.3n {vdd} 11n {vdd} 11.1n 0)
 ven    en      0  0
 xgclk  clk      clk_in run vlogic 0  sg13g2_and2_1
 
@@ -78,7 +78,7 @@ xdut   rfin rfout vddpa vdd 0 pa_on det_on strobe flag  ridspa_analog
 .save v(rfout) v(pa_on) v(vdd) v(strobe) v(xdut.vdet) v(xdut.vref)
 
 .control
-tran 1p 48n 0 2p
+tran 1p 45n 0 2p
 wrdata settled.dat v(rfout) v(pa_on) v(vdd) v(strobe) v(xdut.vdet)-v(xdut.vref)
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -35,11 +35,15 @@ BRACKET_CLOCK_EDGE_AT = 1.4e-9
 # 1.1 ns after it. The last stop lies near the sequencer's own sampling edge.
 READ_STOPS = (1.1e-9, 1.4e-9, 2.0e-9, 6.6e-9)
 
-# The brackets take the coarser step, which reads the output about 0.3 dB low,
-# well inside their limits. At 1 ps the step sets the accuracy: a relative
-# tolerance of 1e-3 reads the same output and VDET - VREF as 1e-4 in 8 % less
-# time (design note on the trip read cost).
-FINE_STEP = "1p"
+# The step is not converged at 1 ps: a read near the turn gave 2.296, 2.368
+# and 2.419 dBm and -2.94, -1.25 and -0.05 mV of VDET - VREF at 1, 0.75 and
+# 0.5 ps. The output and the detector fall together, so the output at which
+# FLAG turns moves by a few hundredths of a dB; at 1.5 ps four samples turned
+# within 0.05 dB of their 1 ps figures in 20 % less time (design note on the
+# trip read cost). The brackets take the coarser step, which reads the
+# output about 0.3 dB low, well inside their limits. At 1.5 ps the step, not
+# the tolerance, sets the accuracy, so reltol is 1e-3.
+FINE_STEP = "1.5p"
 COARSE_STEP = "2p"
 LOW_DRIVE_DBM = -30.0
 HIGH_DRIVE_DBM = 0.0

@@ -51,10 +51,11 @@ A timed rerun of tt sample 6 of that CI run split each read's time: the low brac
 | reltol 1e-3 in place of 1e-4 at 1 ps | kept: a 3.5 ns read at -23.2 dBm read 2.296 dBm and -2.92 against -2.94 mV in 19.4 against 21.2 s, run one after the other on an idle machine |
 | VDET held at an estimate of its settled value until 0.3 ns (a current source on the node, released after the drive had risen), with the strobe at 1.15 ns | dropped: at the two drives of one final bracket the held reads gave +4.23 and +1.83 mV against -0.61 and -2.93 mV from full reads, and both read the flag high; the reading moved by about 1.2 mV for each mV of error in the estimate, because the tap's bias and VREF still settle over a nanosecond after the drive starts |
 | VDET set by `.ic` at an estimate, with no hold | dropped: the drive's first 0.25 ns pull VDET down by about 7 mV before the follower conducts, so the reading depends on the estimate |
-| 2 ps or 1.5 ps step on the reads near the turn | dropped: 16.8 and 16.3 s against 20.2 s, but the output read 0.36 and 0.21 dB low and VDET - VREF 8.2 and 4.7 mV low |
+| 2 ps step on the reads near the turn | dropped: 16.8 against 20.2 s, but the output read 0.36 dB and VDET - VREF 8.2 mV low, about 0.07 dB of shift in the turn |
+| 1.5 ps step on the probe and the reads near the turn | kept: four samples of the CI run of commit 381e2de (tt 3, ss_cold 5, ff_hot 7, ss_hot 2) turned at 2.382, 2.025, 3.320 and 2.759 dBm against 2.429, 1.980, 3.297 and 2.808 dBm at 1 ps, within the 0.1 dB bracket and with no common shift; tt sample 3 took 88.3 against 110.8 s, run side by side. At 1.5 ps, reltol 1e-3 and 1e-4 read the same 3.5 ns read to 2 mdB and 0.04 mV |
 
-The 1 ps step itself is not converged: the same read gave 2.296, 2.368 and 2.419 dBm and -2.94, -1.25 and -0.05 mV at 1, 0.75 and 0.5 ps. The output and VDET - VREF fall together, so the output at which the flag turns moves by about 0.02 dB between 1 and 0.5 ps, within the bench's 0.1 dB resolution.
+The 1 ps step itself is not converged: the same read gave 2.296, 2.368 and 2.419 dBm and -2.94, -1.25 and -0.05 mV at 1, 0.75 and 0.5 ps, and 2.089 dBm and -7.72 mV at 1.5 ps. The output and VDET - VREF fall together, so the output at which the flag turns moves by about 0.02 dB between 1 and 0.5 ps and by about 0.03 dB between 1.5 and 1 ps, within the bench's 0.1 dB resolution. The output figures of the reads are therefore about 0.3 dB below a converged run, and the trip figure is not.
 
 In the CI run of commit 23254b0 one sample (tt sample 1) took 13 reads and 265 s: its turn lay 0.4 dB below the first read, and once the walk had passed below every read near the turn, the next drive was stepped up at unit gain from the low bracket, 7 dB away, which landed above the bracket's high end, so the search fell back to the middle of the wide bracket (-0.66 dBm) and climbed back. The walk now steps down from the two lowest reads above the level along their own gain; the same sample took 9 reads and 184 s, and a pytest case holds the reads of that run.
 
-With these changes the trip bench at ff_hot, run with its 16 samples and eight runs at a time (`signoff sim signoff/ridspa.toml trip --corner ff_hot --samples 16 -j 6`, working tree of commit 23254b0 without the last walk change), took 74 to 180 s a sample (mean 108 s), and at ss_cold (`--samples 16 -j 8`, commit 23254b0) 79 to 145 s (mean 102 s), against 100 to 297 s (mean 165 s) in the CI run of commit 9fb6c30. A search still needs two brackets, the probe and two to four reads near the turn, and a read near the turn costs about 20 s on its own, so the 60 s aim stays missed; the CI run of the present commit gives the figures of every corner.
+With the 1 ps step, the trip bench at ff_hot, run with its 16 samples and eight runs at a time (`signoff sim signoff/ridspa.toml trip --corner ff_hot --samples 16 -j 6`, working tree of commit 23254b0 without the last walk change), took 74 to 180 s a sample (mean 108 s), and at ss_cold (`--samples 16 -j 8`, commit 23254b0) 79 to 145 s (mean 102 s), against 100 to 297 s (mean 165 s) in the CI run of commit 9fb6c30. With the 1.5 ps step, ss_hot took 63 to 135 s a sample (mean 95 s, `--samples 16 -j 6`, working tree of commit 381e2de with the step changed), against 114 s at 1 ps in the CI run of that commit. A search still needs two brackets, the probe and two to four reads near the turn, and a read near the turn costs about 16 s on its own, so the 60 s aim stays missed; the CI run of the present commit gives the figures of every corner.
