@@ -29,4 +29,4 @@ The psat, wakeup, stress and trip benches run trapezoidal integration at reltol 
 
 ## 5. Present settings
 
-The settings have since moved with the cost of the benches. The psat bench keeps trapezoidal integration at reltol 1e-4 with a 1 ps step. The stress bench runs at reltol 1e-3 with a 1 ps step, the wakeup bench and the chain and settled benches at reltol 1e-3 with a 2 ps step (design note on the cost of the edge benches), and the trip bench at reltol 1e-3 with a 1 ps step near the turn and a 2 ps step at its two brackets (design note on the trip read cost). At 1 ps the step, not the tolerance, sets the accuracy: a trip read near the turn gave the same output to 1 mdB at reltol 1e-3 and 1e-4, and 2.296, 2.368 and 2.419 dBm at 1, 0.75 and 0.5 ps.
+The settings have since moved with the cost of the benches. The psat bench keeps trapezoidal integration at reltol 1e-4 with a 1 ps step. The stress bench runs at reltol 1e-3 with a 1 ps step, the wakeup bench and the chain and settled benches at reltol 1e-3 with a 2 ps step (design note on the cost of the edge benches), and the trip bench at reltol 1e-3 with a 1.5 ps step near the turn and a 2 ps step at its two brackets (design note on the trip read cost). At 1 and 1.5 ps the step, not the tolerance, sets the accuracy: a trip read near the turn gave the same output to 2 mdB at reltol 1e-3 and 1e-4, and 2.089, 2.296, 2.368 and 2.419 dBm at 1.5, 1, 0.75 and 0.5 ps. The trip figure, the output at which FLAG turns, moves by only a few hundredths of a dB over these steps, because the detector reads the same simulated output.
