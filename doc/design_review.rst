@@ -225,11 +225,14 @@ changes were built. The table gives each finding and the run that covers it.
    * - L11
      - serious
      - The trip bench held 86 % of CI's CPU time.
-     - Probe reads without a strobe locate the zero of VDET - VREF, every
-       flagged read pauses 0.5 ns after the strobe and runs on only while the
-       comparator or FLAG has not settled.
-     - cpu_s printed by the trip bench; README CPU table. The 60 s aim is
-       missed (README, section 5).
+     - Probe reads without a strobe locate the zero of VDET - VREF; every
+       flagged read pauses once the comparator can have decided and runs on
+       only while it or FLAG has not settled; the brackets strobe once the
+       output has settled; reads near the turn step at 1.5 ps; the chain's
+       settled reading has its own bench; the tests and the drawn leaves'
+       runs go beside the macro's at a lower priority.
+     - cpu_s printed by every bench; README CPU table; CI's wall time, 1,524 s
+       for commit 8202bcf. The trip's 60 s aim is missed (README, section 5).
    * - L12
      - serious
      - 13 of 24 deliberate slips in the measurement code passed pytest.
@@ -251,8 +254,9 @@ changes were built. The table gives each finding and the run that covers it.
      - serious
      - A trip read costs about 15 s, so four reads pass 40 s.
      - Fewer and shorter reads, at most 60 s a run from a timed run.
-     - cpu_s of the trip bench; README CPU table. Missed: 110 to 264 s a
-       run in CI (design note on the cost of one trip read).
+     - cpu_s of the trip bench; README CPU table. Missed: 50 to 148 s a run
+       (mean 90 s) in the CI run of commit 8202bcf, against 100 to 297 s in
+       that of commit 9fb6c30 (design note on the cost of one trip read).
    * - P3
      - serious
      - The zero of VDET - VREF leaves out the comparator's own offset.

@@ -22,7 +22,7 @@ The signal path and the self-test path are shown below. Coils are lumped models 
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 9fb6c30 (a clean clone, 8 cores), whose netlists and benches are those of the present commit. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
+The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 8202bcf (a clean clone, 8 cores), whose netlists and benches are those of the present commit. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,12 +33,12 @@ The table below holds every row of the specification and the project's own rows 
 | Wake-up of the first burst from empty caps | at most 10 ns | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | met |
 | Off-state current, both supplies, drive present, clock running | at most 5 uA | | | | 3.22 (3.33 in the switch's own configuration) | 1.68 uA | met |
 | Peak across any two terminals of M1 or M2 | at most 2.5 V | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | met |
-| Trip point, mean and 3 sigma of 16 mismatch samples | 0 to 6 dBm | 2.62 (1.90 to 3.33) | 2.76 (2.12 to 3.39) | 2.13 (1.38 to 2.88) | 3.15 (2.42 to 3.88) | 1.38 dB at ss_cold | met |
+| Trip point, mean and 3 sigma of 16 mismatch samples | 0 to 6 dBm | 2.64 (2.13 to 3.16) | 2.80 (2.37 to 3.22) | 2.21 (1.71 to 2.70) | 3.15 (2.61 to 3.69) | 1.71 dB at ss_cold | met |
 | Self-test of the whole macro | pass | pass | pass | pass | pass | | met |
 | Model Psat against the transistors, magnitude | at most 0.5 dB | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | met, model against extracted core |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | missed, pending |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | missed, pending |
-| VDET - VREF, first strobe against 40 ns after the enable | at most 4 mV | 19.62 | 11.31 | 20.10 | 16.16 | 16.1 mV over at ss_cold | missed, pending |
+| VDET - VREF where the first strobe comes (20 ns after PA_ON) against 40 ns after PA_ON | at most 4 mV | 13.67 | 7.63 | 12.82 | 10.91 | 9.7 mV over at tt | missed, pending |
 | Reference loop phase margin | at least 45 deg | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | met |
 | Reference start from a VDD ramp | at most 100 us | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | met |
 | Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | met |
@@ -84,24 +84,27 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 
 ## 5. CPU time
 
-The table gives the CPU time of each bench, read from its own cpu_s print in the CI run of commit 9fb6c30 on 8 cores, where every core was busy for most of the run. That run took 2,875 s (48 minutes) of wall time and 277 CPU-minutes, which misses the 30-minute aim. The trip bench holds 63 % of the CPU time, and the four chain runs, which signoff starts after the trip samples, set the end of the run.
+`.ci/run` took 1,524 s (25.4 minutes) of wall time and 181 CPU-minutes on this machine's 8 cores for commit 8202bcf, within the 30-minute aim. The margin is not large: in the CI run of commit 381e2de, whose trip bench still stepped at 1 ps, every bench took 25 to 40 % more CPU per run than in the CI run of commit 23254b0 an hour before, and that run took 1,975 s (design note on the order of the CI run). The macro's sign-off runs its benches in the order of the specification's rows, so the chain and settled benches come last; the tests and the configurations of the stack and the switch run beside it at a lower priority and take the cores that its last benches leave idle.
+
+The table gives the CPU time of each bench of that run, read from its own cpu_s print.
 
 | Bench | Runs | CPU per run, least to most |
 |---|---|---|
-| chain | 4 | 711 to 838 s |
-| trip | 64 | 100 to 297 s (mean 165 s) |
-| wakeup | 4 | 188 to 211 s |
-| stress | 2 | 275 to 311 s |
-| model | 4 | 93 to 111 s |
-| offstate | 1, and 1 in the switch's configuration | 137 s, 120 s |
-| psat | 4, and 4 in the stack's configuration | 23 to 30 s |
-| stability | 4 | 1 to 2 s |
-| reference_loop, reference_start | 4 each | 3 s, 7 to 11 s |
-| sequencer | 1 | 31 s |
+| trip | 64 | 50 to 148 s (mean 90 s) |
+| chain | 4 | 284 to 309 s |
+| settled | 4 | 217 to 245 s |
+| wakeup | 4 | 190 to 215 s |
+| stress | 2 | 288 to 312 s |
+| model | 4 | 100 to 111 s |
+| offstate | 1, and 1 in the switch's configuration | 139 s, 148 s |
+| psat | 4, and 4 in the stack's configuration | 18 to 23 s, 30 to 34 s |
+| stability | 4 | 1 s |
+| reference_loop, reference_start | 4 each | 2 to 3 s, 7 to 10 s |
+| sequencer | 1 | 25 s |
 | flow | 1 | 90 s |
-| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 81 s of wall time in all |
+| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 45 s of wall time for the macro's three, 43 s for the switch's |
 
-The trip bench misses the aim of 60 s a run. A read costs about 3,000 time steps of 1 ps through the whole macro (3.1 ns to the first pause), a sample needs five to seven reads, and a coarser step reads the output 0.36 dB and VDET - VREF 8 mV low (design note on the cost of one trip read). The edge benches fell from 685 to 1,113 s (wakeup) and 890 to 951 s (stress) to the figures above with the sequencer's gate-level netlist in d_cosim and a looser reltol (design note on the cost of the edge benches). On a 2-core machine a whole run is expected to take about 2.5 hours, over the 120-minute CI limit.
+The trip bench holds 53 % of the CPU time and misses its aim of 60 s a run. A search needs two bracket reads, a probe and two to four reads near the turn; a read near the turn runs the whole macro at 1.5 ps steps until the comparator has decided and FLAG has followed, 3.5 to 4.4 ns, about 16 s on its own (design note on the cost of one trip read). On a 2-core machine a whole run would take about 1.6 hours, estimated from this CPU time.
 
 ## 6. Runs outside CI
 
@@ -114,6 +117,8 @@ The records below were run once outside CI.
 | Radar frame on the model | `make burst` on commit df4d3df | 64 chirps at each end of both supplies: 11.36 to 13.10 dBm a chirp, 204 to 287 uJ a frame (design note on the radar frame on the envelope model) |
 | Envelope and detector time constants of the model | `make model-envelope` at tt | 1 dB wake-up 4.07 ns on the model against 4.17 ns on the transistors (design note on the envelope model) |
 | Sizing against the psat bench | `make size` against `signoff sim psat` at tt and ss_hot | Psat within 0.23 dB at both, PAE 3.3 points low at tt and 1.5 points low at ss_hot (design note on the sizing model) |
+| Trip bench cost and step | `signoff sim signoff/ridspa.toml trip --samples 16` at ff_hot and ss_cold on the working tree of commit 23254b0 and at ss_hot on commit 381e2de with the 1.5 ps step; four samples of the CI run of commit 381e2de rerun at 1.5 ps | 1.5 ps turned within 0.05 dB of 1 ps with no common shift, in 20 % less time (design note on the cost of one trip read) |
+| Chain and settled benches | `signoff sim signoff/ridspa.toml chain` and `settled` at tt on commit 23254b0 | the same pass, output and first-strobe reading as the two-test chain, in 285 s and 250 s of CPU against 635 s (design note on the order of the CI run) |
 
 ## 7. Repository
 

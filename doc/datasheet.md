@@ -74,11 +74,11 @@ The figures are taken at the four corners below. Each corner sets the MOS, resis
 
 ### 4.1 Runs and views
 
-This revision is not signed off, and the items still open in signoff/pending are listed in section 8. The figures of this section come from the runs below. A figure marked *extracted* was simulated with the stack and the switch from their extraction and every other leaf from its xschem schematic with estimated wire loads. The sequencer runs as its RTL in d_cosim in the chain bench, as its synthesised gate-level netlist in d_cosim in the wakeup and stress benches, and as kit transistors in the offstate bench. A figure marked *schematic* comes from a bench that holds no drawn cell, *model* from the envelope model, and *routed* from the OpenROAD flow.
+This revision is not signed off, and the items still open in signoff/pending are listed in section 8. The figures of this section come from the runs below. A figure marked *extracted* was simulated with the stack and the switch from their extraction and every other leaf from its xschem schematic with estimated wire loads. The sequencer runs as its RTL in d_cosim in the chain and settled benches, as its synthesised gate-level netlist in d_cosim in the wakeup and stress benches, and as kit transistors in the offstate bench. A figure marked *schematic* comes from a bench that holds no drawn cell, *model* from the envelope model, and *routed* from the OpenROAD flow.
 
 | Run | Command                                                                                  | Commit  |
 |-----|------------------------------------------------------------------------------------------|---------|
-| A   | `signoff run` on every configuration in CI (.ci/run), clean clone, 8 cores               | 9fb6c30 |
+| A   | `signoff run` on every configuration in CI (.ci/run), clean clone, 8 cores               | 8202bcf |
 | D   | `make plots`, which runs the `signoff sim` sweeps named in the captions of section 4.3   | 51ba987 |
 
 The netlists of every run are those of the present revision. The curves of run D were drawn before the bias senses were latched (section 5), which leaves the steady-state figures unchanged: the 0 dBm points of run D repeat those of run A exactly, but the wake-up of figure 5 (4.95 ns) is that of the earlier netlist, against 5.00 ns in run A.
@@ -96,12 +96,12 @@ The table gives every row of the specification and the project's own rows. The l
 | Wake-up of the first burst from empty caps (ns) | at most 10 | 5.00 | 8.23 | 8.15 | 3.42 | 1.77 ns at ss_hot | extracted | A | met |
 | Off-state current, both supplies, drive present, clock running (uA) | at most 5 | | | | 3.22 (3.33 in the switch's own configuration) | 1.68 uA | extracted | A | met |
 | Peak across any two terminals of M1 or M2 (V) | at most 2.5 | | | | 2.03 at -40 C, 1.88 at 85 C | 0.47 V at -40 C | extracted | A | met |
-| Trip point, mean (mean - 3 sigma to mean + 3 sigma) of 16 mismatch samples (dBm) | 0 to 6 | 2.62 (1.90 to 3.33) | 2.76 (2.12 to 3.39) | 2.13 (1.38 to 2.88) | 3.15 (2.42 to 3.88) | 1.38 dB at ss_cold | extracted | A | met |
+| Trip point, mean (mean - 3 sigma to mean + 3 sigma) of 16 mismatch samples (dBm) | 0 to 6 | 2.64 (2.13 to 3.16) | 2.80 (2.37 to 3.22) | 2.21 (1.71 to 2.70) | 3.15 (2.61 to 3.69) | 1.71 dB at ss_cold | extracted | A | met |
 | Self-test of the whole macro | pass | pass | pass | pass | pass | | extracted | A | met |
 | Model Psat against the transistors, magnitude (dB) | at most 0.5 | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | model against extracted | A | met |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | extracted | A | missed |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | extracted | A | missed |
-| VDET - VREF, first strobe against 40 ns after the enable (mV) | at most 4 | 19.62 | 11.31 | 20.10 | 16.16 | 16.1 mV over at ss_cold | extracted | A | missed |
+| VDET - VREF where the first strobe comes (20 ns after PA_ON) against 40 ns after PA_ON (mV) | at most 4 | 13.67 | 7.63 | 12.82 | 10.91 | 9.7 mV over at tt | extracted | A | missed |
 | Reference loop phase margin (deg) | at least 45 | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | schematic | A | met |
 | Reference start from a VDD ramp (us) | at most 100 | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | schematic | A | met |
 | Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | model, RTL | A | met |
@@ -157,7 +157,7 @@ In mission mode PA_ON follows EN, and the sequencer's flip-flops see no clock ed
 
 At 100 MHz the comparator reads the output 20 ns after PA_ON rises and again 20 ns after it falls, and DONE rises 60 ns after edge n. DONE and PASS hold until the next self-test or reset. TEST must fall before another self-test can start, so a TEST held high runs once.
 
-FLAG reads high when the positive peak at the detector tap exceeds the replica reference. The tap ratio is about 0.7 and the replica offset is the reference current through an 11 kohm rppd resistor, so the trip sits at 0.447 V peak of the fundamental at RFOUT, which is 3 dBm into 50 ohm. The comparator is not trimmed. The trip must lie between 0 and 6 dBm at every corner, for the mean and 3 sigma of 16 mismatch samples, and is measured with the PA itself driving RFOUT. The 64 samples of run A lie between 1.77 and 3.65 dBm, and the widest 3 sigma band reaches down to 1.38 dBm at ss_cold (section 4.2).
+FLAG reads high when the positive peak at the detector tap exceeds the replica reference. The tap ratio is about 0.7 and the replica offset is the reference current through an 11 kohm rppd resistor, so the trip sits at 0.447 V peak of the fundamental at RFOUT, which is 3 dBm into 50 ohm. The comparator is not trimmed. The trip must lie between 0 and 6 dBm at every corner, for the mean and 3 sigma of 16 mismatch samples, and is measured with the PA itself driving RFOUT. The 64 samples of run A lie between 1.89 and 3.36 dBm, and the widest 3 sigma band reaches down to 1.71 dBm at ss_cold (section 4.2).
 
 A tester needs a running 100 MHz CLK, RST_N high, EN low and the rated drive at RFIN. It raises TEST for at least one clock, waits at least seven clocks and reads DONE and PASS as DC levels. DONE high with PASS high shows that the output exceeded about 3 dBm with the PA on and fell below it with the PA off. A PA that delivers its rated output sits 7 to 10 dB above the trip.
 
@@ -182,10 +182,10 @@ The table gives the model bench's figures at every corner (run A).
 
 | Corner | Psat, transistors (dBm) | Psat, model (dBm) | psat_error_db | Fitted gain | Fitted saturated amplitude (V) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 12.280 | 12.274 | 0.006 | 18.70 | 1.349 | 100 |
-| ss_hot | 10.564 | 10.553 | 0.011 | 10.77 | 1.108 | 93 |
-| ss_cold | 11.211 | 11.186 | 0.025 | 15.09 | 1.184 | 105 |
-| ff_hot | 12.920 | 12.916 | 0.004 | 18.16 | 1.456 | 111 |
+| tt | 12.280 | 12.274 | 0.006 | 18.70 | 1.349 | 107 |
+| ss_hot | 10.564 | 10.553 | 0.011 | 10.77 | 1.108 | 100 |
+| ss_cold | 11.211 | 11.186 | 0.025 | 15.09 | 1.184 | 111 |
+| ff_hot | 12.920 | 12.916 | 0.004 | 18.16 | 1.456 | 110 |
 
 ### 6.2 Radar frame on the model
 
@@ -222,23 +222,24 @@ The sequencer's figures of run A are given below.
 
 ## 7. CPU cost of the benches
 
-The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A, where every core of the 8-core machine was busy for most of the run. Run A took 2,875 s of wall time and 277 CPU-minutes, over the 30-minute aim of CI.
+The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A. Run A took 1,524 s of wall time and 181 CPU-minutes on 8 cores, within the 30-minute aim of CI; the macro's sign-off ran on every core for most of the run, and the tests and the drawn leaves' configurations ran beside it at a lower priority.
 
 | Bench                             | Runs in run A                             | CPU per run, least to most |
 |-----------------------------------|-------------------------------------------|----------------------------|
-| chain                             | 4                                         | 711 to 838 s               |
-| trip                              | 64                                        | 100 to 297 s (mean 165 s)  |
-| wakeup                            | 4                                         | 188 to 211 s               |
-| stress                            | 2                                         | 275 to 311 s               |
-| model                             | 4                                         | 93 to 111 s                |
-| offstate                          | 1, and 1 in the switch's configuration    | 137 s, 120 s               |
-| psat                              | 4, and 4 in the stack's configuration     | 23 to 30 s                 |
-| stability                         | 4                                         | 1 to 2 s                   |
-| reference_loop, reference_start   | 4 each                                    | 3 s, 7 to 11 s             |
-| sequencer                         | 1                                         | 31 s                       |
+| trip                              | 64                                        | 50 to 148 s (mean 90 s)    |
+| chain                             | 4                                         | 284 to 309 s               |
+| settled                           | 4                                         | 217 to 245 s               |
+| wakeup                            | 4                                         | 190 to 215 s               |
+| stress                            | 2                                         | 288 to 312 s               |
+| model                             | 4                                         | 100 to 111 s               |
+| offstate                          | 1, and 1 in the switch's configuration    | 139 s, 148 s               |
+| psat                              | 4, and 4 in the stack's configuration     | 18 to 23 s, 30 to 34 s     |
+| stability                         | 4                                         | 1 s                        |
+| reference_loop, reference_start   | 4 each                                    | 2 to 3 s, 7 to 10 s        |
+| sequencer                         | 1                                         | 25 s                       |
 | flow                              | 1                                         | 90 s                       |
 
-The trip bench misses its aim of 60 s a run and holds 63 % of the time. Each of its reads runs the whole macro at 1 ps steps for at least 3.1 ns, because a coarser step reads the output and the detector too low. On a 2-core machine a whole run is expected to take about 2.5 hours, over the 120-minute CI limit.
+The trip bench misses its aim of 60 s a run and holds 53 % of the time. Each of its reads near the turn runs the whole macro at 1.5 ps steps until the comparator has decided, 3.5 to 4.4 ns, and a search needs two to four of them besides its brackets and probe. The CPU time of a run moves with the machine's load: in an earlier CI run of the same benches with the trip at 1 ps, every bench took 25 to 40 % more, and the run took 1,975 s. On a 2-core machine a whole run would take about 1.6 hours, estimated from the CPU time of run A.
 
 The runs of this datasheet outside CI were made on a machine shared with other work, two runs at a time. Their CPU times are given below.
 
@@ -256,5 +257,5 @@ The rows below are open in signoff/pending, which CI prints. Each is given with 
 |---|---|---|---|
 | ridspa:spec:stability | missed | mu_min 0.32 (ff_hot) to 0.40 (ss_cold) at 22.5 to 23.5 GHz on the extracted core. Best worst-corner figure 0.44, first pre-driver cut, schematic with wire-load estimates | abs(S22) exceeds 1 near the carrier band while the chain is stable at 50 ohm. The negative conductance at D comes from the stack itself, and every passive fix that reached mu of 1 cost the 9 dBm row at ss_hot. 34 recorded attempts |
 | ridspa:spec:split_typ | missed | 1.30 at tt on the extracted core. Best figure that keeps every binding row 1.119 at tt | VG2 stays at 0.98 of VSW. Seven drain-rectifier forms to lift it above VDDPA failed. Three L_F and C2 moves on the extracted core reached 1.12 at tt with 9.22 dBm at ss_hot, and 1.06 only with 8.61 dBm, below the 9 dBm row |
-| ridspa:spec:strobe_settled | missed | 19.6 mV at tt, 11.3 at ss_hot, 20.1 at ss_cold, 16.2 at ff_hot (run A). Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts on the gate line kick, of which the MOS charge compensation is kept. The output droops by 0.4 dB over the 25 ns of the settled reading at tt, which has not been traced |
+| ridspa:spec:strobe_settled | missed | 13.7 mV at tt, 7.6 at ss_hot, 12.8 at ss_cold, 10.9 at ff_hot (run A, settled bench). Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts on the gate line kick, of which the MOS charge compensation is kept. In the earlier two-test chain the output drooped by 0.4 dB over the 25 ns of the settled reading at tt, which has not been traced |
 | ridspa_stack:lvs | tool | netgen match, unique, no property error (make lvs-stack) | signoff's LVS stops on the isolbox of the stack's schematic, so netgen with the kit's setup compares the extracted devices with the schematic in its stead |
