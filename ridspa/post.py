@@ -268,8 +268,13 @@ def chain():
     if len(tests) != 1 or len(strobes) != 2:
         raise MeasurementError(f"expected one self-test with two strobes; found TEST rising at "
                                f"{tests} and STROBE rising at {strobes}")
-    done_at = crossing(time, v["done"], threshold, rising=True, after=strobes[1])
-    if done_at > time[-1] - DONE_WINDOW:
+    # A DONE that never rises is a failed self-test; one that rises too close
+    # to the end of the record cannot be read
+    try:
+        done_at = crossing(time, v["done"], threshold, rising=True, after=strobes[1])
+    except MeasurementError:
+        done_at = None
+    if done_at is not None and done_at > time[-1] - DONE_WINDOW:
         raise MeasurementError(f"DONE rises at {1e9 * done_at:.2f} ns, too late to read before "
                                f"the record ends at {1e9 * time[-1]:.2f} ns")
 

@@ -170,6 +170,17 @@ def test_chain_reads_done_and_pass(run_folder, capsys, passed):
     assert values["strobe_after_pa_on_ns"] == pytest.approx(20.0, abs=0.01)
 
 
+def test_chain_reads_a_done_that_never_rises_as_a_failed_test(run_folder, capsys):
+    chain_record(run_folder, 1)
+    data = np.loadtxt(run_folder / "chain.dat")
+    data[:, 3] = 0.0
+    np.savetxt(run_folder / "chain.dat", data)
+    assert post.main(["chain"]) == 0
+    values = figures(capsys)
+    assert values["selftest_done"] == 0
+    assert values["selftest_pass"] == 0
+
+
 def test_chain_without_done_in_the_record_fails(run_folder, capsys):
     chain_record(run_folder, 1, end=66e-9)
     assert post.main(["chain"]) == 1

@@ -37,3 +37,15 @@ The table lists the slips run on the present code. Every slip made at least one 
 ## 3. Fixes in the code
 
 The psat post now refuses a drive that is not the rated 0 dBm available within 0.05 dB, because a 3 dB slip in the deck's source would otherwise pass with a consistent PAE. The wake-up of a burst has no value unless the burst's last two windows agree within 0.05 dB. mu_min refuses a sweep that does not reach both band edges or leaves a gap wider than its step. The mu tests use asymmetric two-ports whose mu is found apart from the formula, as the least load reflection at which the input reflection reaches 1.
+
+## 4. Slips of the split chain and settled benches
+
+When the settled reading moved out of the chain bench into its own bench, three slips were applied one at a time to a copy of ridspa/post.py and the chain and settled tests of tests/test_post.py run against each.
+
+| Slip | Code | Result |
+|---|---|---|
+| The first strobe's delay after PA_ON doubled (40 ns in place of 20 ns) | post, settled | caught (4 tests) |
+| The window at the first strobe's time taken after that time | post, settled | caught (2 tests) |
+| The settled window taken after the late strobe | post, settled | caught (2 tests) |
+
+The chain post checks that the sequencer's first strobe comes 20 ns after PA_ON, the delay at which the settled bench reads, and reads a DONE that never rises as a failed self-test; a record that ends less than 2 ns after DONE rises has no figure.
