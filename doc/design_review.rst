@@ -231,8 +231,8 @@ changes were built. The table gives each finding and the run that covers it.
        output has settled; reads near the turn step at 1.5 ps; the chain's
        settled reading has its own bench; the tests and the drawn leaves'
        runs go beside the macro's at a lower priority.
-     - cpu_s printed by every bench; README CPU table; CI's wall time, 1,524 s
-       for commit 8202bcf. The trip's 60 s aim is missed (README, section 5).
+     - cpu_s printed by every bench; README CPU table; CI's wall time, 1,404 s
+       for commit 561c9ef. The trip's 60 s aim is missed (README, section 5).
    * - L12
      - serious
      - 13 of 24 deliberate slips in the measurement code passed pytest.
@@ -254,8 +254,8 @@ changes were built. The table gives each finding and the run that covers it.
      - serious
      - A trip read costs about 15 s, so four reads pass 40 s.
      - Fewer and shorter reads, at most 60 s a run from a timed run.
-     - cpu_s of the trip bench; README CPU table. Missed: 50 to 148 s a run
-       (mean 90 s) in the CI run of commit 8202bcf, against 100 to 297 s in
+     - cpu_s of the trip bench; README CPU table. Missed: 50 to 125 s a run
+       (mean 80 s) in the CI run of commit 561c9ef, against 100 to 297 s in
        that of commit 9fb6c30 (design note on the cost of one trip read).
    * - P3
      - serious

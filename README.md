@@ -22,7 +22,7 @@ The signal path and the self-test path are shown below. Coils are lumped models 
 
 ## 2. Results
 
-The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 8202bcf (a clean clone, 8 cores), whose netlists and benches are those of the present commit. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
+The table below holds every row of the specification and the project's own rows at every corner. The figures come from the CI run of `signoff run` on commit 561c9ef (a clean clone, 8 cores), whose netlists and benches are those of the present commit. The stack and the switch are simulated from their extraction in every transistor row, and the other leaves from their schematics. The last column gives the margin of the worst corner against the limit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Worst margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The table below holds every row of the specification and the project's own rows 
 | Model Psat against the transistors, magnitude | at most 0.5 dB | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | met, model against extracted core |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | missed, pending |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | missed, pending |
-| VDET - VREF where the first strobe comes (20 ns after PA_ON) against 40 ns after PA_ON | at most 4 mV | 13.67 | 7.63 | 12.82 | 10.91 | 9.7 mV over at tt | missed, pending |
+| VDET - VREF where the first strobe comes (20 ns after PA_ON) against 40 ns after PA_ON | at most 4 mV | 13.64 | 7.56 | 12.87 | 10.96 | 9.6 mV over at tt | missed, pending |
 | Reference loop phase margin | at least 45 deg | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | met |
 | Reference start from a VDD ramp | at most 100 us | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | met |
 | Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | met |
@@ -84,27 +84,27 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 
 ## 5. CPU time
 
-`.ci/run` took 1,524 s (25.4 minutes) of wall time and 181 CPU-minutes on this machine's 8 cores for commit 8202bcf, within the 30-minute aim. The margin is not large: in the CI run of commit 381e2de, whose trip bench still stepped at 1 ps, every bench took 25 to 40 % more CPU per run than in the CI run of commit 23254b0 an hour before, and that run took 1,975 s (design note on the order of the CI run). The macro's sign-off runs its benches in the order of the specification's rows, so the chain and settled benches come last; the tests and the configurations of the stack and the switch run beside it at a lower priority and take the cores that its last benches leave idle.
+`.ci/run` took 1,404 s (23.4 minutes) of wall time and 165 CPU-minutes on this machine's 8 cores for commit 561c9ef, within the 30-minute aim, and 1,524 s for commit 8202bcf, whose benches are the same. The margin is not large: in the CI run of commit 381e2de, whose trip bench still stepped at 1 ps, every bench took 25 to 40 % more CPU per run than in the CI run of commit 23254b0 an hour before, and that run took 1,975 s (design note on the order of the CI run). The macro's sign-off runs its benches in the order of the specification's rows, so the chain and settled benches come last; the tests and the configurations of the stack and the switch run beside it at a lower priority and take the cores that its last benches leave idle.
 
-The table gives the CPU time of each bench of that run, read from its own cpu_s print.
+The table gives the CPU time of each bench in the CI run of commit 561c9ef, read from its own cpu_s print.
 
 | Bench | Runs | CPU per run, least to most |
 |---|---|---|
-| trip | 64 | 50 to 148 s (mean 90 s) |
-| chain | 4 | 284 to 309 s |
-| settled | 4 | 217 to 245 s |
-| wakeup | 4 | 190 to 215 s |
-| stress | 2 | 288 to 312 s |
-| model | 4 | 100 to 111 s |
-| offstate | 1, and 1 in the switch's configuration | 139 s, 148 s |
-| psat | 4, and 4 in the stack's configuration | 18 to 23 s, 30 to 34 s |
+| trip | 64 | 50 to 125 s (mean 80 s) |
+| chain | 4 | 282 to 292 s |
+| settled | 4 | 193 to 247 s |
+| wakeup | 4 | 156 to 185 s |
+| stress | 2 | 255 to 289 s |
+| model | 4 | 87 to 108 s |
+| offstate | 1, and 1 in the switch's configuration | 127 s, 137 s |
+| psat | 4, and 4 in the stack's configuration | 20 to 22 s, 26 to 30 s |
 | stability | 4 | 1 s |
-| reference_loop, reference_start | 4 each | 2 to 3 s, 7 to 10 s |
-| sequencer | 1 | 25 s |
-| flow | 1 | 90 s |
-| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 45 s of wall time for the macro's three, 43 s for the switch's |
+| reference_loop, reference_start | 4 each | 2 s, 7 to 11 s |
+| sequencer | 1 | 26 s |
+| flow | 1 | 86 s |
+| the four planted faults | psat at 4 corners twice, sequencer once, LVS once | 39 s of wall time for the macro's three, 19 s for the switch's |
 
-The trip bench holds 53 % of the CPU time and misses its aim of 60 s a run. A search needs two bracket reads, a probe and two to four reads near the turn; a read near the turn runs the whole macro at 1.5 ps steps until the comparator has decided and FLAG has followed, 3.5 to 4.4 ns, about 16 s on its own (design note on the cost of one trip read). On a 2-core machine a whole run would take about 1.6 hours, estimated from this CPU time.
+The trip bench holds 52 % of the CPU time and misses its aim of 60 s a run. A search needs two bracket reads, a probe and two to four reads near the turn; a read near the turn runs the whole macro at 1.5 ps steps until the comparator has decided and FLAG has followed, 3.5 to 4.4 ns, about 16 s on its own (design note on the cost of one trip read). On a 2-core machine a whole run would take about 1.6 hours, estimated from this CPU time.
 
 ## 6. Runs outside CI
 

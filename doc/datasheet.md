@@ -78,7 +78,7 @@ This revision is not signed off, and the items still open in signoff/pending are
 
 | Run | Command                                                                                  | Commit  |
 |-----|------------------------------------------------------------------------------------------|---------|
-| A   | `signoff run` on every configuration in CI (.ci/run), clean clone, 8 cores               | 8202bcf |
+| A   | `signoff run` on every configuration in CI (.ci/run), clean clone, 8 cores               | 561c9ef |
 | D   | `make plots`, which runs the `signoff sim` sweeps named in the captions of section 4.3   | 51ba987 |
 
 The netlists of every run are those of the present revision. The curves of run D were drawn before the bias senses were latched (section 5), which leaves the steady-state figures unchanged: the 0 dBm points of run D repeat those of run A exactly, but the wake-up of figure 5 (4.95 ns) is that of the earlier netlist, against 5.00 ns in run A.
@@ -101,7 +101,7 @@ The table gives every row of the specification and the project's own rows. The l
 | Model Psat against the transistors, magnitude (dB) | at most 0.5 | 0.006 | 0.011 | 0.025 | 0.004 | 0.475 dB at ss_cold | model against extracted | A | met |
 | Least mu, 1 to 60 GHz | at least 1 | 0.358 | 0.357 | 0.404 | 0.320 | 0.68 short at ff_hot | extracted | A | missed |
 | Split, peak abs(D - MID) over peak MID | 0.9 to 1.1 | 1.298 | (1.482) | (1.659) | (1.095) | 0.198 over at tt | extracted | A | missed |
-| VDET - VREF where the first strobe comes (20 ns after PA_ON) against 40 ns after PA_ON (mV) | at most 4 | 13.67 | 7.63 | 12.82 | 10.91 | 9.7 mV over at tt | extracted | A | missed |
+| VDET - VREF where the first strobe comes (20 ns after PA_ON) against 40 ns after PA_ON (mV) | at most 4 | 13.64 | 7.56 | 12.87 | 10.96 | 9.6 mV over at tt | extracted | A | missed |
 | Reference loop phase margin (deg) | at least 45 | 86.45 | 87.52 | 84.57 | 89.37 | 39.6 deg at ss_cold | schematic | A | met |
 | Reference start from a VDD ramp (us) | at most 100 | 35.5 | 69.7 | 27.1 | 50.6 | 30.3 us at ss_hot | schematic | A | met |
 | Sequencer testbench failures (around the model) and unknowns after reset (Icarus) | 0 and 0 | 0 and 0 | | | | | model, RTL | A | met |
@@ -182,10 +182,10 @@ The table gives the model bench's figures at every corner (run A).
 
 | Corner | Psat, transistors (dBm) | Psat, model (dBm) | psat_error_db | Fitted gain | Fitted saturated amplitude (V) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 12.280 | 12.274 | 0.006 | 18.70 | 1.349 | 107 |
-| ss_hot | 10.564 | 10.553 | 0.011 | 10.77 | 1.108 | 100 |
-| ss_cold | 11.211 | 11.186 | 0.025 | 15.09 | 1.184 | 111 |
-| ff_hot | 12.920 | 12.916 | 0.004 | 18.16 | 1.456 | 110 |
+| tt | 12.280 | 12.274 | 0.006 | 18.70 | 1.349 | 97 |
+| ss_hot | 10.564 | 10.553 | 0.011 | 10.77 | 1.108 | 87 |
+| ss_cold | 11.211 | 11.186 | 0.025 | 15.09 | 1.184 | 108 |
+| ff_hot | 12.920 | 12.916 | 0.004 | 18.16 | 1.456 | 99 |
 
 ### 6.2 Radar frame on the model
 
@@ -222,24 +222,24 @@ The sequencer's figures of run A are given below.
 
 ## 7. CPU cost of the benches
 
-The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A. Run A took 1,524 s of wall time and 181 CPU-minutes on 8 cores, within the 30-minute aim of CI; the macro's sign-off ran on every core for most of the run, and the tests and the drawn leaves' configurations ran beside it at a lower priority.
+The CPU time of each bench is read from its own cpu_s print. The table gives the times of run A. Run A took 1,404 s of wall time and 165 CPU-minutes on 8 cores, within the 30-minute aim of CI; the macro's sign-off ran on every core for most of the run, and the tests and the drawn leaves' configurations ran beside it at a lower priority.
 
 | Bench                             | Runs in run A                             | CPU per run, least to most |
 |-----------------------------------|-------------------------------------------|----------------------------|
-| trip                              | 64                                        | 50 to 148 s (mean 90 s)    |
-| chain                             | 4                                         | 284 to 309 s               |
-| settled                           | 4                                         | 217 to 245 s               |
-| wakeup                            | 4                                         | 190 to 215 s               |
-| stress                            | 2                                         | 288 to 312 s               |
-| model                             | 4                                         | 100 to 111 s               |
-| offstate                          | 1, and 1 in the switch's configuration    | 139 s, 148 s               |
-| psat                              | 4, and 4 in the stack's configuration     | 18 to 23 s, 30 to 34 s     |
+| trip                              | 64                                        | 50 to 125 s (mean 80 s)    |
+| chain                             | 4                                         | 282 to 292 s               |
+| settled                           | 4                                         | 193 to 247 s               |
+| wakeup                            | 4                                         | 156 to 185 s               |
+| stress                            | 2                                         | 255 to 289 s               |
+| model                             | 4                                         | 87 to 108 s                |
+| offstate                          | 1, and 1 in the switch's configuration    | 127 s, 137 s               |
+| psat                              | 4, and 4 in the stack's configuration     | 20 to 22 s, 26 to 30 s     |
 | stability                         | 4                                         | 1 s                        |
-| reference_loop, reference_start   | 4 each                                    | 2 to 3 s, 7 to 10 s        |
-| sequencer                         | 1                                         | 25 s                       |
-| flow                              | 1                                         | 90 s                       |
+| reference_loop, reference_start   | 4 each                                    | 2 s, 7 to 11 s             |
+| sequencer                         | 1                                         | 26 s                       |
+| flow                              | 1                                         | 86 s                       |
 
-The trip bench misses its aim of 60 s a run and holds 53 % of the time. Each of its reads near the turn runs the whole macro at 1.5 ps steps until the comparator has decided, 3.5 to 4.4 ns, and a search needs two to four of them besides its brackets and probe. The CPU time of a run moves with the machine's load: in an earlier CI run of the same benches with the trip at 1 ps, every bench took 25 to 40 % more, and the run took 1,975 s. On a 2-core machine a whole run would take about 1.6 hours, estimated from the CPU time of run A.
+The trip bench misses its aim of 60 s a run and holds 52 % of the time. Each of its reads near the turn runs the whole macro at 1.5 ps steps until the comparator has decided, 3.5 to 4.4 ns, and a search needs two to four of them besides its brackets and probe. The CPU time of a run moves with the machine's load: in an earlier CI run of the same benches with the trip at 1 ps, every bench took 25 to 40 % more, and the run took 1,975 s. On a 2-core machine a whole run would take about 1.6 hours, estimated from the CPU time of run A.
 
 The runs of this datasheet outside CI were made on a machine shared with other work, two runs at a time. Their CPU times are given below.
 
@@ -257,5 +257,5 @@ The rows below are open in signoff/pending, which CI prints. Each is given with 
 |---|---|---|---|
 | ridspa:spec:stability | missed | mu_min 0.32 (ff_hot) to 0.40 (ss_cold) at 22.5 to 23.5 GHz on the extracted core. Best worst-corner figure 0.44, first pre-driver cut, schematic with wire-load estimates | abs(S22) exceeds 1 near the carrier band while the chain is stable at 50 ohm. The negative conductance at D comes from the stack itself, and every passive fix that reached mu of 1 cost the 9 dBm row at ss_hot. 34 recorded attempts |
 | ridspa:spec:split_typ | missed | 1.30 at tt on the extracted core. Best figure that keeps every binding row 1.119 at tt | VG2 stays at 0.98 of VSW. Seven drain-rectifier forms to lift it above VDDPA failed. Three L_F and C2 moves on the extracted core reached 1.12 at tt with 9.22 dBm at ss_hot, and 1.06 only with 8.61 dBm, below the 9 dBm row |
-| ridspa:spec:strobe_settled | missed | 13.7 mV at tt, 7.6 at ss_hot, 12.8 at ss_cold, 10.9 at ff_hot (run A, settled bench). Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts on the gate line kick, of which the MOS charge compensation is kept. In the earlier two-test chain the output drooped by 0.4 dB over the 25 ns of the settled reading at tt, which has not been traced |
+| ridspa:spec:strobe_settled | missed | 13.6 mV at tt, 7.6 at ss_hot, 12.9 at ss_cold, 11.0 at ff_hot (run A, settled bench). Best 3.77 mV at tt, with a filtered gate line that broke the reference start row at ss_hot | Five recorded attempts on the gate line kick, of which the MOS charge compensation is kept. In the earlier two-test chain the output drooped by 0.4 dB over the 25 ns of the settled reading at tt, which has not been traced |
 | ridspa_stack:lvs | tool | netgen match, unique, no property error (make lvs-stack) | signoff's LVS stops on the isolbox of the stack's schematic, so netgen with the kit's setup compares the extracted devices with the schematic in its stead |
