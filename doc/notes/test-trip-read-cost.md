@@ -58,4 +58,4 @@ The 1 ps step itself is not converged: the same read gave 2.296, 2.368 and 2.419
 
 In the CI run of commit 23254b0 one sample (tt sample 1) took 13 reads and 265 s: its turn lay 0.4 dB below the first read, and once the walk had passed below every read near the turn, the next drive was stepped up at unit gain from the low bracket, 7 dB away, which landed above the bracket's high end, so the search fell back to the middle of the wide bracket (-0.66 dBm) and climbed back. The walk now steps down from the two lowest reads above the level along their own gain; the same sample took 9 reads and 184 s, and a pytest case holds the reads of that run.
 
-With the 1 ps step, the trip bench at ff_hot, run with its 16 samples and eight runs at a time (`signoff sim signoff/ridspa.toml trip --corner ff_hot --samples 16 -j 6`, working tree of commit 23254b0 without the last walk change), took 74 to 180 s a sample (mean 108 s), and at ss_cold (`--samples 16 -j 8`, commit 23254b0) 79 to 145 s (mean 102 s), against 100 to 297 s (mean 165 s) in the CI run of commit 9fb6c30. With the 1.5 ps step, ss_hot took 63 to 135 s a sample (mean 95 s, `--samples 16 -j 6`, working tree of commit 381e2de with the step changed), against 114 s at 1 ps in the CI run of that commit. A search still needs two brackets, the probe and two to four reads near the turn, and a read near the turn costs about 16 s on its own, so the 60 s aim stays missed; the CI run of the present commit gives the figures of every corner.
+With the 1 ps step, the trip bench at ff_hot, run with its 16 samples and eight runs at a time (`signoff sim signoff/ridspa.toml trip --corner ff_hot --samples 16 -j 6`, working tree of commit 23254b0 without the last walk change), took 74 to 180 s a sample (mean 108 s), and at ss_cold (`--samples 16 -j 8`, commit 23254b0) 79 to 145 s (mean 102 s), against 100 to 297 s (mean 165 s) in the CI run of commit 9fb6c30. With the 1.5 ps step, ss_hot took 63 to 135 s a sample (mean 95 s, `--samples 16 -j 6`, working tree of commit 381e2de with the step changed), against 114 s at 1 ps in the CI run of that commit. A search still needs two brackets, the probe and two to four reads near the turn, and a read near the turn costs about 16 s on its own, so the 60 s aim stays missed. In the CI run of commit 561c9ef the 64 samples took 50 to 125 s (mean 80 s), four to eight reads each.
