@@ -41,8 +41,8 @@ READ_STOPS = (1.1e-9, 1.4e-9, 2.0e-9, 6.6e-9)
 # FLAG turns moves by a few hundredths of a dB; at 1.5 ps four samples turned
 # within 0.05 dB of their 1 ps figures in 20 % less time (design note on the
 # trip read cost). The brackets take the coarser step, which reads the
-# output about 0.3 dB low, well inside their limits. At 1.5 ps the step, not
-# the tolerance, sets the accuracy, so reltol is 1e-3.
+# output about 0.35 dB below a 1 ps read, well inside their limits. At 1.5
+# ps the step, not the tolerance, sets the accuracy, so reltol is 1e-3.
 FINE_STEP = "1.5p"
 COARSE_STEP = "2p"
 LOW_DRIVE_DBM = -30.0
