@@ -239,7 +239,7 @@ The CPU time of each bench is read from its own cpu_s print. The table gives the
 | sequencer                         | 1                                         | 26 s                       |
 | flow                              | 1                                         | 86 s                       |
 
-The trip bench misses its aim of 60 s a run and holds 52 % of the time. Each of its reads near the turn runs the whole macro at 1.5 ps steps until the comparator has decided, 3.5 to 4.4 ns, and a search needs two to four of them besides its brackets and probe. The CPU time of a run moves with the machine's load: in an earlier CI run of the same benches with the trip at 1 ps, every bench took 25 to 40 % more, and the run took 1,975 s. On a 2-core machine a whole run would take about 1.6 hours, estimated from the CPU time of run A.
+The trip bench misses its aim of 60 s a run and holds 52 % of the time. Each of its reads near the turn runs the whole macro at 1.5 ps steps until the comparator has decided, 3.5 to 4.4 ns, and a search needs two to four of them besides its brackets and probe. The CPU time of a run moves with the machine's load: in an earlier CI run with the trip at 1 ps, the chain, settled, psat, model and flow benches took 25 to 45 % more than in a run an hour before with the same decks, and the run took 1,975 s. On a 2-core machine a whole run would take about 1.4 hours, estimated from the CPU time of run A.
 
 The runs of this datasheet outside CI were made on a machine shared with other work, two runs at a time. Their CPU times are given below.
 

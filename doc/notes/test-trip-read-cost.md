@@ -40,16 +40,16 @@ Device evaluation takes 28 of the 32 s of a 3.1 ns read. The CI run of commit 2c
 
 ## 6. Reads cut to their decision
 
-A timed rerun of tt sample 6 of that CI run split each read's time: the low bracket took 10.4 s, the high bracket 18.5 s, the probe 13.9 s and each read near the turn 21.7 to 25.7 s. Every read in that CI run, brackets included, had run on from 3.1 ns to 4.4 ns, because STROBE rises 0.25 ns after the clock edge, at 2.65 ns, and the comparator then needs 0.55 ns to decide 120 mV from the turn and 0.95 ns 1 mV from it, with FLAG 0.15 ns later. The runs below were made on copies of the trip deck, one ngspice thread each.
+A timed rerun of tt sample 6 of the CI run of commit 5219ddb, with the first three changes of the table below, split each read's time: the low bracket took 10.4 s, the high bracket 18.5 s, the probe 13.9 s and each read near the turn 21.7 to 25.7 s. In that CI run every read, brackets included, had run on from 3.1 ns to 4.4 ns, because STROBE rises 0.25 ns after the clock edge, at 2.65 ns, and the comparator then needs 0.55 ns to decide 120 mV from the turn and 0.95 ns 1 mV from it, with FLAG 0.15 ns later. The runs below were made on copies of the trip deck, one ngspice thread each.
 
 | Attempt | Result |
 |---|---|
-| PA_ON and DET_ON held by ideal sources and the flip-flop's clock and reset taken straight from theirs, in place of four kit buf_4 on nets that stay static or only clock the flip-flop | kept: 6.09 against 6.50 s for 1 ns at 1 ps; at tt without mismatch the probe read 2.4575 against 2.4657 dBm and -7.91 against -7.70 mV. The mismatch samples drew other values with the new deck (tt sample 6 moved from 2.570 to 2.341 dBm), so samples of the two decks compare only by their statistics. The flip-flop and FLAG's two input cells cost 1.9 s of the 6.1 s, but the test path needs them |
+| PA_ON and DET_ON held by ideal sources and the flip-flop's clock and reset taken straight from theirs, in place of four kit buf_4 on nets that stay static or only clock the flip-flop | kept: 6.09 against 6.50 s for 1 ns at 1 ps; at tt without mismatch the probe read 2.4575 against 2.4657 dBm and -7.91 against -7.70 mV. The mismatch samples drew other values with the new deck (tt sample 6 moved from 2.570 dBm in the CI run of commit 5219ddb to 2.341 dBm), so samples of the two decks compare only by their statistics. The flip-flop and FLAG's two input cells cost 1.9 s of the 6.1 s, but the test path needs them |
 | The pauses counted from the clock edge, 1.1, 1.4, 2.0 and 6.6 ns after it | kept: no read at tt or ff_hot ran on; at ss_cold, where the comparator is slowest, the reads near the turn run on to 4.4 ns |
 | The two bracket reads strobed with the clock edge at 1.4 ns, once the output has settled (0.6 ns) and two windows of it have been read, since 4 dB and more from the turn the last millivolts of VDET cannot change FLAG | kept: the brackets read flag 0 at -4.65 dBm and 1 at 12.29 dBm; a strobe at 0.9 ns left the output windows unsettled (0.69 dB apart), so the settled check refused it |
-| The walk from the first read doubles its step after three steps with the same flag, and halves a bracket whose two ends are reads near the turn | kept: at ff_hot, where the comparator's offset spreads the turn by 5 mV, the longest search took 9 reads, against 11 in the CI run of commit 9fb6c30 on other draws; a simulation of the walk over turns spread by 0.11 to 0.19 dB sigma gives 2.6 to 3.4 reads near the turn, against 2.7 to 3.5 when the step doubles after two steps |
+| The walk from the first read doubles its step after three steps with the same flag, and halves a bracket whose two ends are reads near the turn | kept: at ff_hot, where the comparator's offset spreads the turn by 5 mV, the longest search took 9 reads, against 11 in the CI run of commit 5219ddb on other draws; a simulation of the walk over turns spread by 0.11 to 0.19 dB sigma gives 2.6 to 3.4 reads near the turn, against 2.7 to 3.5 when the step doubles after two steps |
 | reltol 1e-3 in place of 1e-4 at 1 ps | kept: a 3.5 ns read at -23.2 dBm read 2.296 dBm and -2.92 against -2.94 mV in 19.4 against 21.2 s, run one after the other on an idle machine |
-| VDET held at an estimate of its settled value until 0.3 ns (a current source on the node, released after the drive had risen), with the strobe at 1.15 ns | dropped: at the two drives of one final bracket the held reads gave +4.23 and +1.83 mV against -0.61 and -2.93 mV from full reads, and both read the flag high; the reading moved by about 1.2 mV for each mV of error in the estimate, because the tap's bias and VREF still settle over a nanosecond after the drive starts |
+| VDET held at an estimate of its settled value until 0.3 ns (a current source on the node, released after the drive had risen), with the strobe at 1.15 ns | dropped: at the two drives of one final bracket the held reads gave +4.23 and +1.83 mV against -0.61 and -2.93 mV from full reads, and both read the flag high; in a held read at the settled value of another sample, VDET still drifted by 1 mV after the release and VREF sat 0.5 to 1 mV below its value in a full read, so the held reading depends on more than the estimate |
 | VDET set by `.ic` at an estimate, with no hold | dropped: the drive's first 0.25 ns pull VDET down by about 7 mV before the follower conducts, so the reading depends on the estimate |
 | 2 ps step on the reads near the turn | dropped: 16.8 against 20.2 s, but the output read 0.36 dB and VDET - VREF 8.2 mV low, about 0.07 dB of shift in the turn |
 | 1.5 ps step on the probe and the reads near the turn | kept: four samples of the CI run of commit 381e2de (tt 3, ss_cold 5, ff_hot 7, ss_hot 2) turned at 2.382, 2.025, 3.320 and 2.759 dBm against 2.429, 1.980, 3.297 and 2.808 dBm at 1 ps, within the 0.1 dB bracket and with no common shift; tt sample 3 took 88.3 against 110.8 s, run side by side. At 1.5 ps, reltol 1e-3 and 1e-4 read the same 3.5 ns read to 2 mdB and 0.04 mV |
