@@ -84,7 +84,7 @@ The project needs the IHP SG13G2 PDK under PDK_ROOT, ngspice 45 with its XSPICE 
 
 ## 5. CPU time
 
-`.ci/run` took 1,404 s (23.4 minutes) of wall time and 165 CPU-minutes on this machine's 8 cores for commit 561c9ef, within the 30-minute aim, and 1,524 s for commit 8202bcf, whose benches are the same. The margin is not large: in the CI run of commit 381e2de, whose trip bench still stepped at 1 ps, the chain, settled, psat, model and flow benches took 25 to 45 % more CPU per run than in the CI run of commit 23254b0 an hour before, with the same decks, and that run took 1,975 s (design note on the order of the CI run). The macro's sign-off runs its benches in the order of the specification's rows, so the chain and settled benches come last; the tests and the configurations of the stack and the switch run beside it at a lower priority and take the cores that its last benches leave idle.
+`.ci/run` took 1,404 s (23.4 minutes) of wall time and 165 CPU-minutes on this machine's 8 cores for commit 561c9ef, within the 30-minute aim, 1,524 s for commit 8202bcf and 1,265 s for commit e4b13de, whose benches are the same. The margin is not large: in the CI run of commit 381e2de, whose trip bench still stepped at 1 ps, the chain, settled, psat, model and flow benches took 25 to 45 % more CPU per run than in the CI run of commit 23254b0 an hour before, with the same decks, and that run took 1,975 s (design note on the order of the CI run). The macro's sign-off runs its benches in the order of the specification's rows, so the chain and settled benches come last; the tests and the configurations of the stack and the switch run beside it at a lower priority and take the cores that its last benches leave idle.
 
 The table gives the CPU time of each bench in the CI run of commit 561c9ef, read from its own cpu_s print.
 

@@ -20,4 +20,4 @@ The CI run of commit 23254b0 took 1,556 s of wall time (179 CPU-minutes) on 8 co
 
 The CI run of commit 381e2de, with the wakeup and stress buffers back and the trip still at 1 ps, passed in 1,975 s and 225 CPU-minutes: the benches whose decks had not changed since the run of commit 23254b0 an hour before took 25 to 45 % more CPU per run (chain 374 to 391 s against 253 to 287 s, settled 297 to 353 s against 240 to 282 s, model 120 to 134 s against 85 to 94 s, flow 116 s against 81 s), and the off-state bench 11 % more, so the machine itself ran slower. The trip reads then moved to 1.5 ps (design note on the trip read cost), and the tests and the two drawn leaves' runs to nice 10, which leaves them mostly the cores that the macro's last benches leave idle: their DRC took about 250 s of wall time against 30 s, the switch's off-state row 1,265 s and pytest 22 minutes, all inside the macro's run. The CI run of commit 8202bcf passed in 1,524 s and 181 CPU-minutes, with the trip samples at 50 to 148 s (mean 90 s), the chain at 284 to 309 s and the settled bench at 217 to 245 s. The settled runs started 3 to 4 minutes after the chain runs, behind the model, sequencer and flow benches, whose rows come first; signoff kept that order when the own rows were put in a file included ahead of the limits, in a trial run that was stopped once its first bench had started.
 
-The CI run of commit 561c9ef, with the same benches, passed in 1,404 s and 165 CPU-minutes. Its trip figures repeat those of commit 8202bcf exactly; the settled bench's readings moved by up to 0.1 mV between the two runs (13.64 against 13.67 mV at tt, 7.56 against 7.63 mV at ss_hot), so that bench does not repeat to the last digit. The CPU of every bench of that run stands in the README, section 5.
+The CI run of commit 561c9ef, with the same benches, passed in 1,404 s and 165 CPU-minutes. Its trip figures repeat those of commit 8202bcf exactly; the settled bench's readings moved by up to 0.1 mV between the two runs (13.64 against 13.67 mV at tt, 7.56 against 7.63 mV at ss_hot), so that bench does not repeat to the last digit. The CPU of every bench of that run stands in the README, section 5. The CI run of commit e4b13de, with the same benches again, passed in 1,265 s and 149 CPU-minutes; its settled readings moved once more by up to 0.08 mV (7.49 mV at ss_hot) and every other figure repeated.
