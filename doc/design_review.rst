@@ -244,6 +244,13 @@ changes were built. The table gives each finding and the run that covers it.
        dozen.
      - Pending reasons name the notes that hold the attempts.
      - signoff/pending.
+   * - L14
+     - serious
+     - Flip-flops that power up in IDLE with the running flag set keep CLK
+       gated, so PA_ON ignores EN.
+     - RST_N held low until VDD is up, released before the first enable
+       (datasheet).
+     - No bench; each pulses RST_N first.
    * - P1
      - serious
      - A reference switched with PA_ON restarts on every edge and took 15 to

@@ -40,7 +40,7 @@ The macro has the ports below. The logic inputs and outputs are VDD CMOS levels.
 | EN     | input     | VDD logic      | Burst enable, high turns the PA on outside a self-test |
 | TEST   | input     | VDD logic      | High at a CLK edge starts one self-test |
 | CLK    | input     | VDD logic      | Test clock, 100 MHz |
-| RST_N  | input     | VDD logic      | Asynchronous reset, active low |
+| RST_N  | input     | VDD logic      | Asynchronous reset, active low. Hold it low until VDD is up, and release it before the first enable. |
 | DONE   | output    | VDD logic      | High when a self-test has finished |
 | PASS   | output    | VDD logic      | Result of the last self-test, valid while DONE is high |
 
@@ -145,7 +145,7 @@ M2 carries about 30 % more swing than M1, because MID cannot rise above about VG
 
 ## 5. Self-test
 
-In mission mode PA_ON follows EN, and the sequencer's flip-flops see no clock edge, because the clock is gated at the sequencer input. A self-test starts when TEST is seen high at a rising CLK edge, and then runs as below. Edge n is the edge that sees TEST.
+After a reset, PA_ON follows EN in mission mode, and the sequencer's flip-flops see no clock edge, because the clock is gated at the sequencer input. A self-test starts when TEST is seen high at a rising CLK edge, and then runs as below. Edge n is the edge that sees TEST.
 
 | CLK edge | Action |
 |----------|--------|
