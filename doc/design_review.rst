@@ -246,11 +246,11 @@ changes were built. The table gives each finding and the run that covers it.
      - signoff/pending.
    * - L14
      - serious
-     - Flip-flops that power up in IDLE with the running flag set keep CLK
-       gated, so PA_ON ignores EN.
-     - RST_N held low until VDD is up, released before the first enable
+     - Flip-flops powering up in IDLE with their running flip-flop set keep
+       CLK gated, so PA_ON ignores EN.
+     - RST_N low until VDD is up, released before the first enable
        (datasheet).
-     - No bench; each pulses RST_N first.
+     - None; every sequencer bench starts with RST_N low.
    * - P1
      - serious
      - A reference switched with PA_ON restarts on every edge and took 15 to
